@@ -5,7 +5,15 @@ SIGNOFF ?= signoff
 CONFIG := signoff/snotrim.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test tone signoff clean
+.PHONY: all netlists test tone signoff clean switches settle2
+
+# A recorded run keeps what signoff printed, under a line naming the command, in runs/.
+define record
+	mkdir -p runs build
+	{ echo "# made by make $(1): $(SIGNOFF) sim $(CONFIG) $(2)"; $(SIGNOFF) sim $(CONFIG) $(2); } > build/$(1).txt
+	mv build/$(1).txt runs/$(1).txt
+	cat runs/$(1).txt
+endef
 
 all: netlists
 
@@ -15,8 +23,12 @@ netlists: build/cells/ota.spice
 build/cells/%.spice: cells/%.sch cells/%.sym
 	mkdir -p build/cells build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o build/cells --netlist_filename $*.spice $<
+	! grep -n 'IS MISSING' $@
+
+# the OTA's two halves are schematics of their own
+build/cells/ota.spice: cells/ota_core.sch cells/ota_core.sym cells/ota_cmfb.sch cells/ota_cmfb.sym
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
@@ -25,8 +37,22 @@ test: netlists
 tone: netlists
 	$(SIGNOFF) sim $(CONFIG) tone --corner typical
 
+# tone bench stimulus, chosen once on the ideal loop before any transistor run
+.PHONY: stimulus
+stimulus:
+	mkdir -p runs
+	$(PYTHON) -m snotrim.stimulus --output benches/tone_stimulus.inc --log runs/stimulus.txt
+
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
+
+# switch sizing, slow_cold at -40 C
+switches:
+	$(call record,switches,switches --corner slow_cold)
+
+# second integrator settling at slow_cold
+settle2: netlists
+	$(call record,settle2,settle2 --corner slow_cold)
 
 clean:
 	rm -rf build/cells build/signoff

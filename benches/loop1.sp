@@ -1,0 +1,128 @@
+loop1: first integrator loop gain by double injection at the OTA outputs
+
+* Plates that float in a static state, such as the T-network middle in phase 2, get 10 Gohm to ground,
+* so that the operating point converges at slow_cold without the transient fallback. At 1 kHz that is
+* 1.6 % of the admittance of 1 pF, and it is nothing at the crossovers.
+.option method=gear reltol=1e-4 rshunt=1e10
+
+* Loop state: 1 integration (phi2, phi2d), 2 hold (phi1, phi1d), 3 reset in phi1, 4 reset in phi2.
+* inj 1 drives the series sources, inj 2 the shunt currents, dm 1 injects differentially, 0 in common.
+.param state=1 inj=1 dm=1 vcm=0.6 trim_code=3
+.param on1='(state==2)+(state==3)' on2='(state==1)+(state==4)' onrst='state>=3'
+.param vamp='inj==1' iamp='inj==2' nsign='1-2*dm'
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp_src vrefp_src 0 0.85
+vrefn_src vrefn_src 0 0.35
+vthp_src vthp_src 0 0.6625
+vthn_src vthn_src 0 0.5375
+vcmi_src vcmi_src 0 {0.3*vdd}
+rrefp vrefp_src vrefp 50
+rrefn vrefn_src vrefn 50
+rthp vthp_src vthp 50
+rthn vthn_src vthn 50
+rcmi vcmi_src vcmi 50
+crefp vrefp 0 100p
+crefn vrefn 0 100p
+cthp vthp 0 100p
+cthn vthn 0 100p
+ccmi vcmi 0 100p
+
+* bias currents, sunk as the bias block does
+ib1 ibias1 0 10u
+ib2 ibias2 0 10u
+
+* input held at vcm
+vin_src in_src 0 {vcm}
+rinp in_src inp 50
+rinn in_src inn 50
+
+* static clock and control levels
+vphi1 phi1_src 0 {vddd*on1}
+vphi1b phi1_b_src 0 {vddd*(1-on1)}
+vphi1d phi1d_src 0 {vddd*on1}
+vphi1db phi1d_b_src 0 {vddd*(1-on1)}
+vphi2 phi2_src 0 {vddd*on2}
+vphi2b phi2_b_src 0 {vddd*(1-on2)}
+vphi2d phi2d_src 0 {vddd*on2}
+vphi2db phi2d_b_src 0 {vddd*(1-on2)}
+vreset reset_src 0 {vddd*onrst}
+vlatch latch_src 0 {vddd*on1}
+vup up_src 0 0
+vdown down_src 0 0
+vtrim2 trim2_src 0 {vddd*floor(trim_code/4)}
+vtrim1 trim1_src 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim0 trim0_src 0 {vddd*(trim_code-2*floor(trim_code/2))}
+rphi1 phi1_src phi1 50
+rphi1b phi1_b_src phi1_b 50
+rphi1d phi1d_src phi1d 50
+rphi1db phi1d_b_src phi1d_b 50
+rphi2 phi2_src phi2 50
+rphi2b phi2_b_src phi2_b 50
+rphi2d phi2d_src phi2d 50
+rphi2db phi2d_b_src phi2d_b 50
+rreset reset_src reset 50
+rlatch latch_src latch 50
+rup up_src up 50
+rdown down_src down 50
+rtrim2 trim2_src trim2 50
+rtrim1 trim1_src trim1 50
+rtrim0 trim0_src trim0 50
+
+* First integrator. Its OTA is placed as the cell's two halves, as cells/ota.sch joins them, so that
+* the break sits after the output stage and before the CMFB sense. Then the common-mode loops, through
+* the CMFB and through the integrating capacitors, are broken at one point as the differential loop is.
+xcore1 vdda 0 s1p s1n o1p o1n ibias1 ctrl1 vbref1 ota_core
+xcmfb1 vdda 0 v1p v1n ctrl1 vbref1 vrefp vrefn phi1 phi1_b phi2 phi2_b ota_cmfb
+xnet1 vdda vddd 0 inp inn s1p s1n v1p v1n v2p v2n vrefp vrefn vcmi
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0 int1_sc
+
+* Tian's injection: a series source after the driving side, a shunt current on the loaded side
+vinjp m1p o1p dc 0 ac {vamp}
+vinjn m1n o1n dc 0 ac {vamp*nsign}
+iinjp 0 m1p dc 0 ac {iamp}
+iinjn 0 m1n dc 0 ac {iamp*nsign}
+vsensep m1p v1p 0
+vsensen m1n v1n 0
+
+* second integrator as the load, in the same state
+xota2 vdda 0 s2p s2n v2p v2n ibias2 vrefp vrefn phi1 phi1_b phi2 phi2_b ota
+xnet2 vdda vddd 0 v1p v1n s2p s2n v2p v2n vrefp vrefn vcmi
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset int2_sc
+
+* quantizer load on v2, two comparator inputs a side
+xcmpp v2p 0 cparasitic c=20f
+xcmpn v2n 0 cparasitic c=20f
+
+* The summing nodes keep their DC through 1 GH to vcmi. With about 1.3 pF on a node that resonates
+* near 4 Hz, so from 1 kHz up the loop sees less than 0.01 % of it, and no leakage can move the DC.
+l1p s1p vcmi 1g
+l1n s1n vcmi 1g
+l2p s2p vcmi 1g
+l2n s2n vcmi 1g
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach st 1 2 3 4
+  foreach md 1 0
+    foreach kind 1 2
+      alterparam state=$st
+      alterparam dm=$md
+      alterparam inj=$kind
+      reset
+      ac dec 20 1k 10g
+      let s = 1-2*$md
+      let va = v(o1p)+s*v(o1n)
+      let vb = v(m1p)+s*v(m1n)
+      let ia = -(i(vinjp)+s*i(vinjn))
+      let ib = i(vsensep)+s*i(vsensen)
+      let vs = v(s1p)+s*v(s1n)
+      wrdata loop1_s{$st}_m{$md}_i{$kind}.txt va vb ia ib vs
+    end
+  end
+end
+.endc
+.end

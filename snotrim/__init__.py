@@ -1,0 +1,1 @@
+"""Models and measurements of the snotrim modulator."""

@@ -1,0 +1,210 @@
+"""Tone for the transistor tone bench, chosen once on the ideal loop."""
+
+import argparse
+from dataclasses import dataclass
+import re
+import shlex
+import sys
+
+import numpy as np
+
+from .loop import FULL_SCALE, SAMPLE_RATE, Loop
+from .sndr import measure
+
+SETTLING = 64
+RECORD = 1024
+CYCLES = SETTLING + RECORD
+AMPLITUDE = FULL_SCALE / 2
+
+# coherent tones within 20 % of 500 kHz
+CANDIDATE_BINS = (6, 7, 8)
+PHASE_STEP = 1.0
+AMPLITUDE_SPREAD = 0.005
+PHASE_SPREAD = 3.0
+AMPLITUDE_ERRORS = np.linspace(-AMPLITUDE_SPREAD, AMPLITUDE_SPREAD, 11)
+PHASE_ERRORS = np.linspace(-PHASE_SPREAD, PHASE_SPREAD, 31)
+PERCENTILE = 5
+
+# The pick is the best of many noisy percentiles, so it is checked again on
+# random draws that it was not chosen on.
+CHECK_DRAWS = 2000
+CHECK_SEED = 1
+G1_FACTORS = (0.0, 0.9, 1.1)
+BATCH = 4096
+
+
+@dataclass(frozen=True)
+class Tone:
+    frequency: float        # Hz
+    phase: float            # degrees, as ngspice's SIN takes it
+    amplitude: float        # V, differential peak
+
+    @property
+    def bin(self):
+        exact = self.frequency * RECORD / SAMPLE_RATE
+        if abs(exact - round(exact)) > 1e-6:
+            raise ValueError(f"tone at {self.frequency} Hz is not coherent in {RECORD} samples")
+        return int(round(exact))
+
+    def samples(self, cycles=CYCLES):
+        return tone_samples(self.frequency, self.phase, self.amplitude, cycles)
+
+
+@dataclass(frozen=True)
+class Candidate:
+    tone: Tone
+    percentile_db: float
+    median_db: float
+    worst_db: float
+
+
+def tone_samples(frequency, phase, amplitude, cycles=CYCLES):
+    """A sin(2 pi f t + phase) at the sampling instants t = (n + 1/2)/fs, broadcast over phase and amplitude."""
+    time = (np.arange(cycles) + 0.5) / SAMPLE_RATE
+    phase = np.asarray(phase, dtype=float)[..., None]
+    amplitude = np.asarray(amplitude, dtype=float)[..., None]
+    return amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+
+
+def judged_sndr(outputs, tone_bin):
+    """SNDR of the last RECORD outputs of each row."""
+    outputs = np.atleast_2d(outputs)
+    return np.array([measure(row[-RECORD:], tone_bin=tone_bin, length=RECORD).sndr_db
+                     for row in outputs])
+
+
+def ideal_sndr(tone, loop=Loop()):
+    return float(judged_sndr(loop.run(tone.samples()).y, tone.bin)[0])
+
+
+def sndr_over(tone_bin, phases, amplitudes, loop=Loop()):
+    frequency = tone_bin * SAMPLE_RATE / RECORD
+    phases, amplitudes = np.broadcast_arrays(np.asarray(phases, float), np.asarray(amplitudes, float))
+    flat_phases = phases.reshape(-1)
+    flat_amplitudes = amplitudes.reshape(-1)
+    results = np.empty(len(flat_phases))
+    for start in range(0, len(flat_phases), BATCH):
+        chunk = slice(start, start + BATCH)
+        inputs = tone_samples(frequency, flat_phases[chunk], flat_amplitudes[chunk])
+        results[chunk] = judged_sndr(loop.run(inputs).y, tone_bin)
+    return results.reshape(phases.shape)
+
+
+def score(tone_bin, phases, loop=Loop()):
+    """5th percentile, median and worst SNDR over the error grid around each phase."""
+    phase_grid = np.asarray(phases, dtype=float)[:, None, None] + PHASE_ERRORS[None, None, :]
+    amplitude_grid = AMPLITUDE * (1 + AMPLITUDE_ERRORS)[None, :, None]
+    results = sndr_over(tone_bin, phase_grid, amplitude_grid, loop).reshape(len(phases), -1)
+    return (np.percentile(results, PERCENTILE, axis=1),
+            np.median(results, axis=1),
+            np.min(results, axis=1))
+
+
+def search(bins=CANDIDATE_BINS, phase_step=PHASE_STEP, loop=Loop()):
+    """Best phase of every bin, best first.
+
+    The loop is odd-symmetric from reset, so a phase and the same phase plus
+    180 degrees give the same SNDR, and we search up to 180 degrees only.
+    """
+    phases = np.arange(0.0, 180.0, phase_step)
+    best = []
+    for tone_bin in bins:
+        percentile, median, worst = score(tone_bin, phases, loop)
+        pick = int(np.argmax(percentile))
+        tone = Tone(tone_bin * SAMPLE_RATE / RECORD, float(phases[pick]), AMPLITUDE)
+        best.append(Candidate(tone, float(percentile[pick]), float(median[pick]), float(worst[pick])))
+    return sorted(best, key=lambda candidate: -candidate.percentile_db)
+
+
+def check(tone, loop=Loop()):
+    """Percentile, median and worst SNDR over random amplitude and phase errors."""
+    generator = np.random.default_rng(CHECK_SEED)
+    phases = tone.phase + generator.uniform(-PHASE_SPREAD, PHASE_SPREAD, CHECK_DRAWS)
+    amplitudes = tone.amplitude * (1 + generator.uniform(-AMPLITUDE_SPREAD, AMPLITUDE_SPREAD, CHECK_DRAWS))
+    results = sndr_over(tone.bin, phases, amplitudes, loop)
+    return float(np.percentile(results, PERCENTILE)), float(np.median(results)), float(np.min(results))
+
+
+# bench include
+PARAMETER = re.compile(r"^\.param\s+(tone_freq|tone_phase|tone_amp)\s*=\s*(\S+)$")
+
+
+def include_text(candidate, checked, command):
+    tone = candidate.tone
+    return "\n".join([
+        f"* Generated by {command}, do not edit",
+        f"* bin {tone.bin} of {RECORD}, ideal-loop SNDR over +/-0.5 % amplitude and +/-3 deg phase",
+        f"* search grid: 5th percentile {candidate.percentile_db:.2f} dB, median {candidate.median_db:.2f} dB",
+        f"* {CHECK_DRAWS} random draws: 5th percentile {checked[0]:.2f} dB, median {checked[1]:.2f} dB",
+        f".param tone_freq = {tone.frequency:.6f}",
+        f".param tone_phase = {tone.phase:.3f}",
+        f".param tone_amp = {tone.amplitude / 2:.6f}",
+        "",
+    ])
+
+
+def read_include(path):
+    """The tone that a bench include describes, with tone_amp taken per side."""
+    values = {}
+    with open(path) as stream:
+        for number, line in enumerate(stream, start=1):
+            if not line.strip() or line.startswith("*"):
+                continue
+            match = PARAMETER.match(line.strip())
+            if not match:
+                raise ValueError(f"{path}:{number}: unparsed line {line.strip()[:60]!r}")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+    missing = {"tone_freq", "tone_phase", "tone_amp"} - values.keys()
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(sorted(missing))}")
+    return Tone(values["tone_freq"], values["tone_phase"], 2 * values["tone_amp"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Choose the tone bench's stimulus on the ideal loop.")
+    parser.add_argument("--output", default="benches/tone_stimulus.inc")
+    parser.add_argument("--log", default="runs/stimulus.txt")
+    options = parser.parse_args(argv)
+
+    lines = [
+        f"Tone search on the ideal loop: {SETTLING} + {RECORD} cycles from reset, "
+        f"A = {AMPLITUDE} V differential, phases 0 to 180 deg in {PHASE_STEP} deg steps",
+        f"Error grid around each phase: {len(AMPLITUDE_ERRORS)} amplitudes over +/-0.5 % "
+        f"by {len(PHASE_ERRORS)} phases over +/-3 deg",
+        "",
+        f"{'bin':>4} {'f (Hz)':>10} {'phase (deg)':>12} {'p5 (dB)':>8} {'median':>8} {'worst':>8}",
+    ]
+    candidates = search()
+    for candidate in candidates:
+        tone = candidate.tone
+        lines.append(f"{tone.bin:>4} {tone.frequency:>10.0f} {tone.phase:>12.1f} "
+                     f"{candidate.percentile_db:>8.2f} {candidate.median_db:>8.2f} {candidate.worst_db:>8.2f}")
+
+    chosen = candidates[0]
+    checked = check(chosen.tone)
+    lines += [
+        "",
+        f"Chosen: bin {chosen.tone.bin}, phase {chosen.tone.phase:.1f} deg, "
+        f"ideal-loop SNDR {ideal_sndr(chosen.tone):.2f} dB",
+        f"Check on {CHECK_DRAWS} random draws (seed {CHECK_SEED}): p5 {checked[0]:.2f} dB, "
+        f"median {checked[1]:.2f} dB, worst {checked[2]:.2f} dB",
+    ]
+    for factor in G1_FACTORS:
+        changed = ideal_sndr(chosen.tone, Loop().with_g1(factor * Loop().g1))
+        lines.append(f"Chosen tone with g1 x {factor:.1f}: {changed:.2f} dB")
+
+    arguments = sys.argv[1:] if argv is None else argv
+    command = " ".join(["python3 -m snotrim.stimulus", *map(shlex.quote, arguments)])
+    with open(options.output, "w") as stream:
+        stream.write(include_text(chosen, checked, f"make stimulus ({command})"))
+    report = "\n".join(lines) + "\n"
+    with open(options.log, "w") as stream:
+        stream.write(report)
+    print(report, end="")
+
+
+if __name__ == "__main__":
+    main()

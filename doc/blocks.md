@@ -24,10 +24,10 @@ is non-inverting from inp to outp, so each integrating capacitor runs from outp 
 | Cell | Ports, in order |
 |---|---|
 | ota | vdda vss inp inn outp outn ibias vrefp vrefn phi1 phi1_b phi2 phi2_b |
-| int1_sc | vdda vddd vss inp inn sump sumn outp outn v2p v2n vrefp vrefn vcmi phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up mid down reset trim2 trim1 trim0 |
-| int2_sc | vdda vddd vss v1p v1n sump sumn outp outn vrefp vrefn vcmi phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up mid down reset |
-| int1 | vdda vddd vss inp inn outp outn v2p v2n vrefp vrefn vcmi ibias phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up mid down reset trim2 trim1 trim0 |
-| int2 | vdda vddd vss v1p v1n outp outn vrefp vrefn vcmi ibias phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up mid down reset |
+| int1_sc | vdda vddd vss inp inn sump sumn outp outn v2p v2n vrefp vrefn vcmi phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0 |
+| int2_sc | vdda vddd vss v1p v1n sump sumn outp outn vrefp vrefn vcmi phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset |
+| int1 | vdda vddd vss inp inn outp outn v2p v2n vrefp vrefn vcmi ibias phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0 |
+| int2 | vdda vddd vss v1p v1n outp outn vrefp vrefn vcmi ibias phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset |
 | comparator | vdda vss inp inn refp refn latch q q_b |
 | clkgen | vddd vss clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch |
 | ctrl | vddd vss clk rst_n hi lo up mid down reset dout1 dout0 |
@@ -46,7 +46,7 @@ is non-inverting from inp to outp, so each integrating capacitor runs from outp 
 | latch | clkgen | comparator clock, high while the comparators decide and hold (from the fall of φ2 to its next rise) |
 | q, q_b | comparator | decision, q high when inp − inn > refp − refn, held in a NAND latch while latch is low |
 | hi, lo | comparators | hi = v2 > +FS/4 (thresholds vthp, vthn), lo = v2 > −FS/4 (thresholds swapped) |
-| up, mid, down | ctrl | one-hot DAC select: up = hi·lo, down = ¬hi·¬lo, mid otherwise and during reset |
+| up, mid, down | ctrl | one-hot DAC select: up = hi·lo, down = ¬hi·¬lo, mid otherwise and during reset. The networks use up and down, and the middle level is the state with both low |
 | reset | ctrl | integrators held in reset, high from rst_n low until two clk edges after rst_n rises |
 | dout1, dout0 | ctrl | registered {hi, lo}: +1 = 11, 0 = 01, −1 = 00 |
 
