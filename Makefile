@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/snotrim.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+COMMA := ,
 
-.PHONY: all netlists test tone signoff clean switches settle2
+.PHONY: all netlists test tone signoff clean switches settle2 ota_ac
 
 # A recorded run keeps what signoff printed, under a line naming the command, in runs/.
 define record
@@ -49,6 +50,11 @@ signoff: netlists
 # switch sizing, slow_cold at -40 C
 switches:
 	$(call record,switches,switches --corner slow_cold)
+
+# OTA alone: open loop, swing, CMFB loop, current, and start-up from a supply ramp at both temperature ends
+ota_ac: netlists
+	$(call record,ota_ac,ota_ac --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
+	$(call record,ota_ac_temperatures,ota_ac --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --at temp=-40$(COMMA)85 -j 2)
 
 # second integrator settling at slow_cold
 settle2: netlists

@@ -2,7 +2,7 @@ comparator characterisation: decision time, offset, kickback, input capacitance 
 .option method=gear reltol=1e-4
 
 .param tclk={1/70.4e6}
-.param thr=0.125 cm=0.6 overdrive=1m span=25m tramp=3u
+.param thr=0.125 cm=0.6 overdrive=1m span=25m tramp=1.5u
 
 * supplies, the decision instance on its own
 vvdda vdda 0 {vdd}
@@ -27,9 +27,10 @@ vdp decps 0 pulse({cm+(thr+overdrive)/2} {cm+(thr-overdrive)/2} {1n+tclk/2} 100p
 vdn decns 0 pulse({cm-(thr+overdrive)/2} {cm-(thr-overdrive)/2} {1n+tclk/2} 100p 100p {tclk-100p} {2*tclk})
 vdrp decrps 0 {cm+thr/2}
 vdrn decrns 0 {cm-thr/2}
-vkick decps kickp 0
+vkickp decps kickp 0
+vkickn decns kickn 0
 rdp kickp decp 50
-rdn decns decn 50
+rdn kickn decn 50
 rdrp decrps decrp 50
 rdrn decrns decrn 50
 xdec vdec 0 decp decn decrp decrn latch dq dq_b comparator
@@ -52,18 +53,18 @@ xlo vdda 0 lop lon vthn vthp latch lq lq_b comparator
 xllq lq 0 cparasitic c=10f
 xllqb lq_b 0 cparasitic c=10f
 
-* input capacitance: 50 mV steps on inp, in reset at 4.5 ns and while latched at 15.5 ns
-vcp caps 0 pwl(0 {cm+thr/2} 4.5n {cm+thr/2} 4.6n {cm+thr/2+50m} 15.5n {cm+thr/2+50m} 15.6n {cm+thr/2})
+* input capacitance: 50 mV steps on inp, in reset at 11 ns and while latched at 19 ns
+vcp caps 0 pwl(0 {cm+thr/2} 11n {cm+thr/2} 11.1n {cm+thr/2+50m} 19n {cm+thr/2+50m} 19.1n {cm+thr/2})
 vcm capms caps 0
 rcp capms capp 50
 vcn capns 0 {cm-thr/2}
 rcn capns capn 50
 xcap vdda 0 capp capn vthp vthn latch cq cq_b comparator
 
-.tran 10p {2*tramp+20n}
+.tran 0.5n {2*tramp+20n}
 
 .control
-save v(latch) v(dq) v(dq_b) v(hq) v(lq) v(hip) v(hin) v(lop) v(lon) i(vkick) i(vcm) i(vvdec)
+save v(vdda) v(latch) v(dq) v(dq_b) v(hq) v(lq) v(hip) v(hin) v(lop) v(lon) i(vkickp) i(vkickn) i(vcm) i(vvdec)
 run
 let supply = v(vdda)[0]
 let half = supply / 2
@@ -82,36 +83,40 @@ meas tran c4 when v(dq)=$&half cross=1 from=$&l4
 compose decisions values (c1-l1) (c2-l2) (c3-l3) (c4-l4)
 let decision_ns = vecmax(decisions) * 1e9
 
-* kickback charge into inp over the decision, and supply current over eight periods
+* kickback charge drawn from each input over the decision, and supply current over eight periods
 let tk = l1 + 1.5n
-meas tran kick integ i(vkick) from=$&l1 to=$&tk
-let kick_fc = -kick * 1e15
+meas tran kickp integ i(vkickp) from=$&l1 to=$&tk
+meas tran kickn integ i(vkickn) from=$&l1 to=$&tk
+let kick_fc = abs(kickp) * 1e15
+let kick_diff_fc = abs(kickp - kickn) * 1e15
 let tend = t0 + 8 * period
 meas tran idec avg i(vvdec) from=$&t0 to=$&tend
 let current_ua = -idec * 1e6
 
 * input capacitance from the charge of each 50 mV step
-meas tran qreset integ i(vcm) from=4.4n to=5.5n
-meas tran qlatched integ i(vcm) from=15.4n to=16.5n
-let cin_reset_ff = -qreset / 50m * 1e15
-let cin_latched_ff = qlatched / 50m * 1e15
+meas tran qreset integ i(vcm) from=10.9n to=12n
+meas tran qlatched integ i(vcm) from=18.9n to=20n
+let cin_reset_ff = abs(qreset) / 50m * 1e15
+let cin_latched_ff = abs(qlatched) / 50m * 1e15
 
 * trip points of the ramps, input referred to the threshold
-let tturn = 3u
+let tturn = 1.5u
 meas tran thu when v(hq)=$&half rise=1 from=100n
 meas tran thd when v(hq)=$&half fall=1 from=$&tturn
 meas tran tlu when v(lq)=$&half rise=1 from=100n
 meas tran tld when v(lq)=$&half fall=1 from=$&tturn
-meas tran dhu find v(hip,hin) at=$&thu
-meas tran dhd find v(hip,hin) at=$&thd
-meas tran dlu find v(lop,lon) at=$&tlu
-meas tran dld find v(lop,lon) at=$&tld
+let vhi = v(hip) - v(hin)
+let vlo = v(lop) - v(lon)
+meas tran dhu find vhi at=$&thu
+meas tran dhd find vhi at=$&thd
+meas tran dlu find vlo at=$&tlu
+meas tran dld find vlo at=$&tld
 let offset_hi_mv = ((dhu + dhd) / 2 - 0.125) * 1e3
 let offset_lo_mv = ((dlu + dld) / 2 + 0.125) * 1e3
 let hysteresis_hi_mv = (dhu - dhd) * 1e3
 let hysteresis_lo_mv = (dlu - dld) * 1e3
 
-print decision_ns kick_fc current_ua cin_reset_ff cin_latched_ff
+print decision_ns kick_fc kick_diff_fc current_ua cin_reset_ff cin_latched_ff
 print offset_hi_mv offset_lo_mv hysteresis_hi_mv hysteresis_lo_mv
 .endc
 .end

@@ -92,12 +92,12 @@ xota2 vdda 0 s2p s2n v2p v2n ibias2 vrefp vrefn phi1 phi1_b phi2 phi2_b ota
 xnet2 vdda vddd 0 v1p v1n s2p s2n v2p v2n vrefp vrefn vcmi
 + phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset int2_sc
 
-* quantizer load on v2, two comparator inputs a side
-xcmpp v2p 0 cparasitic c=20f
-xcmpn v2n 0 cparasitic c=20f
+* quantizer on v2, latching in phase 1 as the clock generator has it
+xcmphi vdda 0 v2p v2n vthp vthn latch hi hi_b comparator
+xcmplo vdda 0 v2p v2n vthn vthp latch lo lo_b comparator
 
-* The summing nodes keep their DC through 1 GH to vcmi. With about 1.3 pF on a node that resonates
-* near 4 Hz, so from 1 kHz up the loop sees less than 0.01 % of it, and no leakage can move the DC.
+* The summing nodes keep their DC through 1 GH to vcmi, which no leakage can move. With about 1.3 pF
+* there the pair resonates near 4 Hz, so from 1 kHz up the inductor carries under 0.01 % of the current.
 l1p s1p vcmi 1g
 l1n s1n vcmi 1g
 l2p s2p vcmi 1g

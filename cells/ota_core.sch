@@ -23,7 +23,7 @@ C {lab_pin.sym} 520 -430 0 1 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 480 -400 0 0 {name=l16 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 -370 0 1 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 -400 0 1 {name=l18 sig_type=std_logic lab=vdda}
-T {360 uA: with Cm, INT2 reaches 150 MHz at beta 0.3} 460 -355 0 0 0.25 0.25 {}
+T {360 uA, so that INT1 keeps its margin while INT2 crosses near 170 MHz} 460 -355 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -400 0 0 {name=M7b l=1u w=162u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -430 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 730 -400 0 0 {name=l22 sig_type=std_logic lab=ibias}
@@ -144,14 +144,14 @@ C {sg13g2_pr/rppd.sym} 1650 -200 0 0 {name=Rza w=1e-6 l=10e-6 model=rppd body=vs
 C {lab_pin.sym} 1650 -230 0 1 {name=l137 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1650 -170 0 1 {name=l138 sig_type=std_logic lab=za}
 T {nulling resistor, 2.6 kohm} 1610 -155 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1650 -60 0 0 {name=Cma model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1650 -60 0 0 {name=Cma model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1650 -90 0 1 {name=l141 sig_type=std_logic lab=za}
 C {lab_pin.sym} 1650 -30 0 1 {name=l142 sig_type=std_logic lab=xp}
-T {Miller, 85 fF} 1610 -15 0 0 0.25 0.25 {}
+T {Miller, 75 fF} 1610 -15 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1850 -200 0 0 {name=Rzb w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1850 -230 0 1 {name=l145 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1850 -170 0 1 {name=l146 sig_type=std_logic lab=zb}
-C {sg13g2_pr/cap_cmim.sym} 1850 -60 0 0 {name=Cmb model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1850 -60 0 0 {name=Cmb model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1850 -90 0 1 {name=l148 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 1850 -30 0 1 {name=l149 sig_type=std_logic lab=xn}
 C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cwxp model=cparasitic C=3f spiceprefix=X}
