@@ -1,12 +1,13 @@
 # snotrim build, tests and recorded runs
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/snotrim.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COMMA := ,
 
-.PHONY: all netlists test tone signoff clean switches settle2 ota_ac
+.PHONY: all setup netlists test ci tone signoff clean switches settle2 ota_ac
 
 # A recorded run keeps what signoff printed, under a line naming the command, in runs/.
 define record
@@ -17,6 +18,16 @@ define record
 endef
 
 all: netlists
+
+# Python packages the project imports, in a venv whose python3 the post scripts use
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # xschem leaf cells
 netlists: build/cells/ota.spice
@@ -33,6 +44,10 @@ build/cells/ota.spice: cells/ota_core.sch cells/ota_core.sym cells/ota_cmfb.sch 
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# CI's test command: unit tests, then the whole sign-off
+ci: test
+	$(SIGNOFF) run $(CONFIG)
 
 # main job: the whole modulator converting a -6 dBFS tone at typical
 tone: netlists
@@ -62,3 +77,25 @@ settle2: netlists
 
 clean:
 	rm -rf build/cells build/signoff
+
+# block characterisation
+.PHONY: comparator comparator_mismatch clkgen ctrl bias vcmgen
+
+comparator:
+	$(call record,comparator,comparator --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
+
+# 20 mismatch samples at typical, each with the offsets of both comparators
+comparator_mismatch:
+	$(call record,comparator_mismatch,comparator --corner typical --samples 20 -j 2)
+
+clkgen:
+	$(call record,clkgen,clkgen --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
+
+ctrl:
+	$(call record,ctrl,ctrl --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
+
+bias:
+	$(call record,bias,bias --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --at temp=-40$(COMMA)27$(COMMA)85 -j 2)
+
+vcmgen:
+	$(call record,vcmgen,vcmgen --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)

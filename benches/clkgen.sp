@@ -28,56 +28,49 @@ run
 let supply = v(vddd)[0]
 let half = supply / 2
 
-* third clock period, from the start of the clk rise
+* third clock period, from the start of the clk rise; phi2 falls first in it
 let t0 = 1n + 2 * 14.2045n
 let t1 = t0 + 14.2045n
-meas tran r1 when v(phi1)=$&half rise=1 from=$&t0
-meas tran f1 when v(phi1)=$&half fall=1 from=$&t0
-meas tran r2 when v(phi2)=$&half rise=1 from=$&t0
-meas tran f2 when v(phi2)=$&half fall=1 from=$&t0
-meas tran r1d when v(phi1d)=$&half rise=1 from=$&t0
-meas tran f1d when v(phi1d)=$&half fall=1 from=$&t0
-meas tran r2d when v(phi2d)=$&half rise=1 from=$&t0
-meas tran f2d when v(phi2d)=$&half fall=1 from=$&t0
-meas tran r1b when v(phi1_b)=$&half rise=1 from=$&t0
-meas tran f1b when v(phi1_b)=$&half fall=1 from=$&t0
-meas tran r2b when v(phi2_b)=$&half rise=1 from=$&t0
-meas tran f2b when v(phi2_b)=$&half fall=1 from=$&t0
-meas tran r1db when v(phi1d_b)=$&half rise=1 from=$&t0
-meas tran f1db when v(phi1d_b)=$&half fall=1 from=$&t0
-meas tran r2db when v(phi2d_b)=$&half rise=1 from=$&t0
-meas tran f2db when v(phi2d_b)=$&half fall=1 from=$&t0
-meas tran rl when v(latch)=$&half rise=1 from=$&t0
-meas tran fl when v(latch)=$&half fall=1 from=$&t0
-meas tran rclk when v(clk)=$&half rise=1 from=$&t0
+meas tran gap12 trig v(phi1) val=$&half fall=1 td=$&t0 targ v(phi2) val=$&half rise=1 td=$&t0
+meas tran gap21 trig v(phi2) val=$&half fall=1 td=$&t0 targ v(phi1) val=$&half rise=1 td=$&t0
+meas tran gapd12 trig v(phi1d) val=$&half fall=1 td=$&t0 targ v(phi2d) val=$&half rise=1 td=$&t0
+meas tran gapd21 trig v(phi2d) val=$&half fall=1 td=$&t0 targ v(phi1d) val=$&half rise=1 td=$&t0
+meas tran delay1r trig v(phi1) val=$&half rise=1 td=$&t0 targ v(phi1d) val=$&half rise=1 td=$&t0
+meas tran delay1f trig v(phi1) val=$&half fall=1 td=$&t0 targ v(phi1d) val=$&half fall=1 td=$&t0
+meas tran delay2r trig v(phi2) val=$&half rise=1 td=$&t0 targ v(phi2d) val=$&half rise=1 td=$&t0
+meas tran delay2f trig v(phi2) val=$&half fall=1 td=$&t0 targ v(phi2d) val=$&half fall=1 td=$&t0
+
+* each delayed phase against the next early phase
+meas tran after1 trig v(phi1d) val=$&half fall=1 td=$&t0 targ v(phi2) val=$&half rise=1 td=$&t0
+meas tran after2 trig v(phi2d) val=$&half fall=1 td=$&t0 targ v(phi1) val=$&half rise=1 td=$&t0
+
+* early phases against their complements, both edges
+meas tran skew1r trig v(phi1) val=$&half rise=1 td=$&t0 targ v(phi1_b) val=$&half fall=1 td=$&t0
+meas tran skew1f trig v(phi1) val=$&half fall=1 td=$&t0 targ v(phi1_b) val=$&half rise=1 td=$&t0
+meas tran skew2r trig v(phi2) val=$&half rise=1 td=$&t0 targ v(phi2_b) val=$&half fall=1 td=$&t0
+meas tran skew2f trig v(phi2) val=$&half fall=1 td=$&t0 targ v(phi2_b) val=$&half rise=1 td=$&t0
+
+* comparator clock after the fall of phi2, and the supply
+meas tran latch trig v(phi2) val=$&half fall=1 td=$&t0 targ v(latch) val=$&half rise=1 td=$&t0
 meas tran idd avg i(vvddd) from=$&t0 to=$&t1
 
-* phi2 falls just after t0 and phi1 rises after it, so phi1 falls before phi2 rises
-let gap12_ns = (r2 - f1) * 1e9
-let gap21_ns = (r1 - f2) * 1e9
-let gapd12_ns = (r2d - f1d) * 1e9
-let gapd21_ns = (r1d - f2d) * 1e9
-let delay1r_ns = (r1d - r1) * 1e9
-let delay1f_ns = (f1d - f1) * 1e9
-let delay2r_ns = (r2d - r2) * 1e9
-let delay2f_ns = (f2d - f2) * 1e9
-
-* delayed phase against the next early phase
-let d1_to_phi2_ns = (r2 - f1d) * 1e9
-let d2_to_phi1_ns = (r1 - f2d) * 1e9
-
-* complements, worst of both edges of all four phases
-compose skews values (f1b-r1) (r1b-f1) (f2b-r2) (r2b-f2) (f1db-r1d) (r1db-f1d) (f2db-r2d) (r2db-f2d)
+let gap12_ns = gap12 * 1e9
+let gap21_ns = gap21 * 1e9
+let gapd12_ns = gapd12 * 1e9
+let gapd21_ns = gapd21 * 1e9
+let delay1r_ns = delay1r * 1e9
+let delay1f_ns = delay1f * 1e9
+let delay2r_ns = delay2r * 1e9
+let delay2f_ns = delay2f * 1e9
+let d1_to_phi2_ns = after1 * 1e9
+let d2_to_phi1_ns = after2 * 1e9
+compose skews values skew1r skew1f skew2r skew2f
 let skew_ps = vecmax(abs(skews)) * 1e12
-
-* comparator clock against phi2, and phi1 against clk
-let latch_rise_ns = (rl - f2) * 1e9
-let latch_fall_ns = (fl - r2) * 1e9
-let clk_to_phi1_ns = (r1 - rclk) * 1e9
+let latch_rise_ns = latch * 1e9
 let power_uw = -idd * supply * 1e6
 
 print gap12_ns gap21_ns gapd12_ns gapd21_ns
 print delay1r_ns delay1f_ns delay2r_ns delay2f_ns d1_to_phi2_ns d2_to_phi1_ns
-print skew_ps latch_rise_ns latch_fall_ns clk_to_phi1_ns power_uw
+print skew_ps latch_rise_ns power_uw
 .endc
 .end

@@ -1,18 +1,19 @@
-comparator characterisation: decision time, offset, kickback, input capacitance and current
+comparator characterisation: offset, decision time, kickback, input capacitance and current
 .option method=gear reltol=1e-4
 
 .param tclk={1/70.4e6}
-.param thr=0.125 cm=0.6 overdrive=1m span=25m tramp=1.5u
+.param thr=0.125 cm=0.6 span=25m tramp=1.5u
+.param ramp=1 center=0.125 steps=0 below=0 rise_at=0 above=0 fall_at=0
 
-* supplies, the decision instance on its own
+* supplies, the upper comparator on its own
 vvdda vdda 0 {vdd}
-vvdec vdec 0 {vdd}
+vvhi vdhi 0 {vdd}
 
 * comparator clock, high from 1 ns for half a period less the gap
 vlatch latchs 0 pulse(0 {vdd} 1n 100p 100p {tclk/2-0.5n} {tclk})
 rlatch latchs latch 50
 
-* thresholds as in the quantizer, 100 pF on each pin
+* thresholds, 100 pF on each pin
 vthp vthps 0 {cm+thr/2}
 vthn vthns 0 {cm-thr/2}
 rthp vthps vthp 50
@@ -20,38 +21,30 @@ rthn vthns vthn 50
 cthp vthp 0 100p
 cthn vthn 0 100p
 
-* decision time: +-1 mV around the upper threshold, alternating each period
-* Its thresholds come through 50 ohm like its inputs, so kickback cancels and the
-* nominal trip point sits at the threshold.
-vdp decps 0 pulse({cm+(thr+overdrive)/2} {cm+(thr-overdrive)/2} {1n+tclk/2} 100p 100p {tclk-100p} {2*tclk})
-vdn decns 0 pulse({cm-(thr+overdrive)/2} {cm-(thr-overdrive)/2} {1n+tclk/2} 100p 100p {tclk-100p} {2*tclk})
-vdrp decrps 0 {cm+thr/2}
-vdrn decrns 0 {cm-thr/2}
-vkickp decps kickp 0
-vkickn decns kickn 0
-rdp kickp decp 50
-rdn kickn decn 50
-rdrp decrps decrp 50
-rdrn decrns decrn 50
-xdec vdec 0 decp decn decrp decrn latch dq dq_b comparator
-xldq dq 0 cparasitic c=10f
-xldqb dq_b 0 cparasitic c=10f
+* v2, shared by both comparators as in the quantizer
+* First run: a slow ramp up and down across +thr, then across -thr.
+* Second run: four periods below the upper trip point, one just above it, four above
+* and one just below, with each level set while the comparators are in reset.
+vv2a v2a 0 {center}
+vv2b v2b v2a pwl(0 {-ramp*span} {tramp} {ramp*span} {2*tramp} {-ramp*span} {2*tramp+10n} {-ramp*(2*thr+span)}
++ {3*tramp+10n} {-ramp*(2*thr-span)} {4*tramp+10n} {-ramp*(2*thr+span)})
+vv2c v2c v2b pwl(0 {steps*below} {4.5*tclk+1.5n} {steps*below} {4.5*tclk+1.6n} {steps*rise_at}
++ {5.5*tclk+1.5n} {steps*rise_at} {5.5*tclk+1.6n} {steps*above} {9.5*tclk+1.5n} {steps*above}
++ {9.5*tclk+1.6n} {steps*fall_at})
+ev2p v2ps 0 v2c 0 0.5
+ev2n 0 v2ns v2c 0 0.5
+vkickp v2pk v2ps {cm}
+vkickn v2nk v2ns {cm}
+rv2p v2pk v2p 50
+rv2n v2nk v2n 50
 
-* offset: slow ramps of v2 across each threshold, up and then down
-vhp hips 0 pwl(0 {cm+(thr-span)/2} {tramp} {cm+(thr+span)/2} {2*tramp} {cm+(thr-span)/2})
-vhn hins 0 pwl(0 {cm-(thr-span)/2} {tramp} {cm-(thr+span)/2} {2*tramp} {cm-(thr-span)/2})
-rhp hips hip 50
-rhn hins hin 50
-xhi vdda 0 hip hin vthp vthn latch hq hq_b comparator
-xlhq hq 0 cparasitic c=10f
-xlhqb hq_b 0 cparasitic c=10f
-vlp lops 0 pwl(0 {cm+(-thr-span)/2} {tramp} {cm+(-thr+span)/2} {2*tramp} {cm+(-thr-span)/2})
-vln lons 0 pwl(0 {cm-(-thr-span)/2} {tramp} {cm-(-thr+span)/2} {2*tramp} {cm-(-thr-span)/2})
-rlp lops lop 50
-rln lons lon 50
-xlo vdda 0 lop lon vthn vthp latch lq lq_b comparator
-xllq lq 0 cparasitic c=10f
-xllqb lq_b 0 cparasitic c=10f
+* the quantizer
+xhi vdhi 0 v2p v2n vthp vthn latch hi hi_b comparator
+xlo vdda 0 v2p v2n vthn vthp latch lo lo_b comparator
+xlhi hi 0 cparasitic c=10f
+xlhib hi_b 0 cparasitic c=10f
+xllo lo 0 cparasitic c=10f
+xllob lo_b 0 cparasitic c=10f
 
 * input capacitance: 50 mV steps on inp, in reset at 11 ns and while latched at 19 ns
 vcp caps 0 pwl(0 {cm+thr/2} 11n {cm+thr/2} 11.1n {cm+thr/2+50m} 19n {cm+thr/2+50m} 19.1n {cm+thr/2})
@@ -59,39 +52,86 @@ vcm capms caps 0
 rcp capms capp 50
 vcn capns 0 {cm-thr/2}
 rcn capns capn 50
-xcap vdda 0 capp capn vthp vthn latch cq cq_b comparator
+vcrp caprs 0 {cm+thr/2}
+vcrn caprns 0 {cm-thr/2}
+rcrp caprs capr 50
+rcrn caprns caprn 50
+ccrp capr 0 100p
+ccrn caprn 0 100p
+xcap vdda 0 capp capn capr caprn latch cq cq_b comparator
 
-.tran 0.5n {2*tramp+20n}
+.tran 0.5n {4*tramp+20n}
 
 .control
-save v(vdda) v(latch) v(dq) v(dq_b) v(hq) v(lq) v(hip) v(hin) v(lop) v(lon) i(vkickp) i(vkickn) i(vcm) i(vvdec)
+save v(vdda) v(latch) v(hi) v(lo) v(v2p) v(v2n) i(vkickp) i(vkickn) i(vcm) i(vvhi)
 run
-let supply = v(vdda)[0]
-let half = supply / 2
-let period = 14.2045n
+let half = v(vdda)[0] / 2
+let tramp = 1.5u
 
-* decision time to q, over two rising and two falling decisions from the third period
+* trip points of the ramps, input referred to the thresholds
+let ta = 100n
+let tb = tramp
+let tc = 2 * tramp + 100n
+let td = 3 * tramp
+meas tran thu when v(hi)=$&half rise=1 from=$&ta
+meas tran thd when v(hi)=$&half fall=1 from=$&tb
+meas tran tlu when v(lo)=$&half rise=1 from=$&tc
+meas tran tld when v(lo)=$&half fall=1 from=$&td
+let v2 = v(v2p) - v(v2n)
+meas tran dhu find v2 at=$&thu
+meas tran dhd find v2 at=$&thd
+meas tran dlu find v2 at=$&tlu
+meas tran dld find v2 at=$&tld
+let trip = (dhu + dhd) / 2
+let offset_hi_mv = (trip - 0.125) * 1e3
+let offset_lo_mv = ((dlu + dld) / 2 + 0.125) * 1e3
+let hysteresis_hi_mv = (dhu - dhd) * 1e3
+let hysteresis_lo_mv = (dlu - dld) * 1e3
+print offset_hi_mv offset_lo_mv hysteresis_hi_mv hysteresis_lo_mv
+
+* second run: one decision 1 mV beyond the band in which the ramps flipped, each way
+* Near its trip point the comparator tends to alternate, so the up and down ramps
+* can flip in either order.
+compose trips values dhu dhd
+let upper = vecmax(trips)
+let lower = vecmin(trips)
+let below = lower - 10m
+let rise_at = upper + 1m
+let above = upper + 10m
+let fall_at = lower - 1m
+alterparam ramp=0
+alterparam center=0
+alterparam steps=1
+alterparam below=$&below
+alterparam rise_at=$&rise_at
+alterparam above=$&above
+alterparam fall_at=$&fall_at
+reset
+tran 0.1n 160n
+let half = v(vdda)[0] / 2
+let period = 14.2045n
 let t0 = 1n + 2 * period
-meas tran l1 when v(latch)=$&half rise=1 from=$&t0
-meas tran l2 when v(latch)=$&half rise=2 from=$&t0
-meas tran l3 when v(latch)=$&half rise=3 from=$&t0
-meas tran l4 when v(latch)=$&half rise=4 from=$&t0
-meas tran c1 when v(dq)=$&half cross=1 from=$&l1
-meas tran c2 when v(dq)=$&half cross=1 from=$&l2
-meas tran c3 when v(dq)=$&half cross=1 from=$&l3
-meas tran c4 when v(dq)=$&half cross=1 from=$&l4
-compose decisions values (c1-l1) (c2-l2) (c3-l3) (c4-l4)
+let tr = 1n + 5 * period - 1n
+let tf = 1n + 10 * period - 1n
+meas tran lr when v(latch)=$&half rise=1 from=$&tr
+meas tran lf when v(latch)=$&half rise=1 from=$&tf
+meas tran qr when v(hi)=$&half rise=1 from=$&lr
+meas tran qf when v(hi)=$&half fall=1 from=$&lf
+compose decisions values (qr-lr) (qf-lf)
 let decision_ns = vecmax(decisions) * 1e9
 
-* kickback charge drawn from each input over the decision, and supply current over eight periods
+* kickback charge drawn from each side of v2 by both comparators over the rising decision
+let l1 = lr
 let tk = l1 + 1.5n
 meas tran kickp integ i(vkickp) from=$&l1 to=$&tk
 meas tran kickn integ i(vkickn) from=$&l1 to=$&tk
 let kick_fc = abs(kickp) * 1e15
 let kick_diff_fc = abs(kickp - kickn) * 1e15
+
+* supply current of one comparator over eight periods
 let tend = t0 + 8 * period
-meas tran idec avg i(vvdec) from=$&t0 to=$&tend
-let current_ua = -idec * 1e6
+meas tran ihi avg i(vvhi) from=$&t0 to=$&tend
+let current_ua = -ihi * 1e6
 
 * input capacitance from the charge of each 50 mV step
 meas tran qreset integ i(vcm) from=10.9n to=12n
@@ -99,24 +139,6 @@ meas tran qlatched integ i(vcm) from=18.9n to=20n
 let cin_reset_ff = abs(qreset) / 50m * 1e15
 let cin_latched_ff = abs(qlatched) / 50m * 1e15
 
-* trip points of the ramps, input referred to the threshold
-let tturn = 1.5u
-meas tran thu when v(hq)=$&half rise=1 from=100n
-meas tran thd when v(hq)=$&half fall=1 from=$&tturn
-meas tran tlu when v(lq)=$&half rise=1 from=100n
-meas tran tld when v(lq)=$&half fall=1 from=$&tturn
-let vhi = v(hip) - v(hin)
-let vlo = v(lop) - v(lon)
-meas tran dhu find vhi at=$&thu
-meas tran dhd find vhi at=$&thd
-meas tran dlu find vlo at=$&tlu
-meas tran dld find vlo at=$&tld
-let offset_hi_mv = ((dhu + dhd) / 2 - 0.125) * 1e3
-let offset_lo_mv = ((dlu + dld) / 2 + 0.125) * 1e3
-let hysteresis_hi_mv = (dhu - dhd) * 1e3
-let hysteresis_lo_mv = (dlu - dld) * 1e3
-
 print decision_ns kick_fc kick_diff_fc current_ua cin_reset_ff cin_latched_ff
-print offset_hi_mv offset_lo_mv hysteresis_hi_mv hysteresis_lo_mv
 .endc
 .end

@@ -4,8 +4,10 @@
 .include cells/int2.spice
 .include cells/snotrim.spice
 .include benches/supplies.inc
-* 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point
-.option method=gear reltol=1e-4 rshunt=1e10
+* 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point.
+* reltol 1e-3 with trtol 20 gave the same dc bitstream as reltol 1e-4 in a third of the time, and the
+* looser abstol and vntol carry the tone run through the clock edges where tighter ones stalled.
+.option method=gear reltol=1e-3 trtol=20 itl4=40 abstol=1e-10 vntol=1e-5 rshunt=1e10
 
 vrst rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+100p} {vddd})
 rrst rst_src rst_n 50

@@ -3,8 +3,10 @@
 .include cells/int1.spice
 .include cells/int2.spice
 .include cells/snotrim.spice
-* 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point
-.option method=gear reltol=1e-4 rshunt=1e10
+* 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point.
+* reltol 1e-3 with trtol 20 gave the same dc bitstream as reltol 1e-4 in a third of the time, and the
+* looser abstol and vntol carry the tone run through the clock edges where tighter ones stalled.
+.option method=gear reltol=1e-3 trtol=20 itl4=40 abstol=1e-10 vntol=1e-5 rshunt=1e10
 .param fclk=70.4meg period={1/fclk} vcm=0.6 ramp=1u trim_code=3
 
 * supplies and every bench level ramp together over 1 us
@@ -51,7 +53,7 @@ xload2 load2 load2 steady steady sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.6
 vreplica replica 0 0.1
 xreplica replica 0 0 rppd w=1u l=24u b=0
 
-.save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vrefp_src) v(vrefn_src) v(xdut.xbias.nr) v(xalone.nr) i(vreplica)
+.save v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vrefp_src) v(vrefn_src) v(xdut.xbias.nr) v(xalone.nr) i(vreplica)
 .control
 tran 1n 3.5u
 let resistance = -0.1/i(vreplica)[0]
@@ -71,6 +73,6 @@ print ibias_ua
 let vcm_now = 0.6
 let cm1_error = abs((v(xdut.v1p)+v(xdut.v1n))/2 - vcm_now)
 let cm2_error = abs((v(xdut.v2p)+v(xdut.v2n))/2 - vcm_now)
-wrdata startup.dat cm1_error cm2_error
+wrdata startup.dat cm1_error cm2_error v(clk)
 .endc
 .end

@@ -74,9 +74,9 @@ xdnbl lnb gnbl vrefn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd
 * summing-side plates
 * The vcmi switch opens on phi1 before the input switch (bottom-plate sampling). 150 ohm on 250 fF.
 xrpv rp phi1 vcmi vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrps rp phi2 sumn vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xrps rp phi2_run sumn vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xrnv rn phi1 vcmi vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrns rn phi2 sump vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xrns rn phi2_run sump vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * DAC select
 * Each plate goes high (vrefp) or low (vrefn) in phi2d. p side: a high unless down, b high on up.
@@ -154,7 +154,7 @@ xrapa apa phi2d_b vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xrapb apb phi2d vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrmp mp phi1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrbpv bp phi1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrbps bp phi2 sumn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbps bp phi2_run sumn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xst0pv t0p trim0 vcmi vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xst0pm t0p trim0_b mp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xst1pv t1p trim1 vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -214,7 +214,7 @@ xrana ana phi2d_b vrefp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xranb anb phi2d vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrmn mn phi1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrbnv bn phi1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrbns bn phi2 sump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbns bn phi2_run sump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xst0nv t0n trim0 vcmi vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xst0nm t0n trim0_b mn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xst1nv t1n trim1 vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -229,6 +229,9 @@ xinvt2 trim2_b trim2 vddd vss sg13g2_inv_1
 
 * reset: summing nodes to vcmi, outputs shorted, so the CMFB holds vcm and C_I keeps vcm - vcmi
 xinvrst reset_b reset vddd vss sg13g2_inv_1
+* The summing switches stay open in reset. Otherwise the OTA's virtual ground takes the transferred charge
+* into C_I past the reset switches, and the integrator keeps integrating while it should be held.
+xgrun phi2_run phi2_b reset vddd vss sg13g2_nor2_2
 xrstp sump reset vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrstn sumn reset vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrston outp reset outn vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u

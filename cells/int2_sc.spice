@@ -57,9 +57,9 @@ xdnbbl lnbb phi2d vrefn vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u 
 
 * summing-side plates
 xrpv rp phi1 vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrps rp phi2 sumn vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xrps rp phi2_run sumn vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xrnv rn phi1 vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrns rn phi2 sump vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xrns rn phi2_run sump vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * DAC select, as in the first integrator
 xinvup up_b up vddd vss sg13g2_inv_1
@@ -75,6 +75,9 @@ xgnabl gnabl phi2d_b down vddd vss sg13g2_nor2_1
 
 * reset
 xinvrst reset_b reset vddd vss sg13g2_inv_1
+* The summing switches stay open in reset. Otherwise the OTA's virtual ground takes the transferred charge
+* into C_I past the reset switches, and the integrator keeps integrating while it should be held.
+xgrun phi2_run phi2_b reset vddd vss sg13g2_nor2_2
 xrstp sump reset vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrstn sumn reset vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrston outp reset outn vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -7,6 +7,26 @@ class WaveformError(ValueError):
     pass
 
 
+def clock_edges(time, clock):
+    """Times at which the clock crosses half its high level, either way, interpolated."""
+    time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
+    threshold = np.max(clock) / 2
+    above = clock >= threshold
+    index = np.flatnonzero(above[:-1] != above[1:])
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_end_samples(time, clock, waveform, lead):
+    """The waveform lead seconds before every clock edge, that is at the end of each phase."""
+    edges = clock_edges(time, clock)
+    instants = edges - lead
+    instants = instants[instants >= time[0]]
+    if len(instants) < 2:
+        raise WaveformError("the clock has fewer than two edges in the record")
+    return instants, np.interp(instants, time, np.asarray(waveform, dtype=float))
+
+
 def ready_time(time, errors, limit):
     """Time after which every error waveform stays within limit.
 
