@@ -1,5 +1,6 @@
 clkgen characterisation: gaps, delays, complement skew and the comparator clock
-.option method=gear reltol=1e-4
+* 10 Gohm on every node gives the floating capacitor plates of the loads a DC level.
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .param tclk={1/70.4e6}
 
@@ -10,18 +11,27 @@ rclk clks clk 50
 
 xdut vddd 0 clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch clkgen
 
-* loads: switch gates and wiring, two comparators on latch
-xl1 phi1 0 cparasitic c=150f
-xl2 phi1_b 0 cparasitic c=150f
-xl3 phi1d 0 cparasitic c=150f
-xl4 phi1d_b 0 cparasitic c=150f
-xl5 phi2 0 cparasitic c=150f
-xl6 phi2_b 0 cparasitic c=150f
-xl7 phi2d 0 cparasitic c=150f
-xl8 phi2d_b 0 cparasitic c=150f
-xl9 latch 0 cparasitic c=40f
+* loads: both switch networks, both CMFBs and both comparators, as in the top
+vvdda vdda 0 {vdd}
+vvrefp vrefp 0 0.85
+vvrefn vrefn 0 0.35
+vvcmi vcmi 0 {0.3*vdd}
+vvcm vcm 0 0.6
+vup up 0 0
+vdown down 0 0
+vreset reset 0 0
+xload1 vdda vddd 0 vcm vcm vcmi vcmi vcm vcm vcm vcm vrefp vrefn vcmi
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset 0 0 0 int1_sc
+xload2 vdda vddd 0 vcm vcm vcmi vcmi vcm vcm vrefp vrefn vcmi
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset int2_sc
+xota1 vdda 0 vcmi vcmi vcm vcm ib1 vrefp vrefn phi1 phi1_b phi2 phi2_b ota
+xota2 vdda 0 vcmi vcmi vcm vcm ib2 vrefp vrefn phi1 phi1_b phi2 phi2_b ota
+iib1 ib1 0 10u
+iib2 ib2 0 10u
+xcmphi vdda 0 vcm vcm vcm vcm latch hi hi_b comparator
+xcmplo vdda 0 vcm vcm vcm vcm latch lo lo_b comparator
 
-.tran 1p 50n
+.tran 20p 50n
 
 .control
 run

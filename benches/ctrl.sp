@@ -9,19 +9,20 @@ vclk clks 0 pulse(0 {vddd} 1n 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
 
 * comparator codes change 1.5 ns after each rising edge
+* hi and lo swing to vdda, as the comparators' NAND latches do.
 * Cycles 0 to 4 run under reset, 5 to 21 walk all sixteen code transitions, then the
 * reset is asserted again in the middle of cycle 23 and removed in cycle 25.
-vhi his 0 pwl(0 0 30.9091n 0 31.0091n {vddd} 59.3182n {vddd} 59.4182n 0 130.3409n 0 130.4409n {vddd}
-+ 144.5455n {vddd} 144.6455n 0 158.7500n 0 158.8500n {vddd} 172.9545n {vddd} 173.0545n 0 201.3636n 0
-+ 201.4636n {vddd} 215.5682n {vddd} 215.6682n 0 229.7727n 0 229.8727n {vddd} 300.7955n {vddd} 300.8955n 0
-+ 315.0000n 0 315.1000n {vddd} 343.4091n {vddd} 343.5091n 0 371.8182n 0 371.9182n {vddd} 400.2273n {vddd}
+vhi his 0 pwl(0 0 30.9091n 0 31.0091n {vdd} 59.3182n {vdd} 59.4182n 0 130.3409n 0 130.4409n {vdd}
++ 144.5455n {vdd} 144.6455n 0 158.7500n 0 158.8500n {vdd} 172.9545n {vdd} 173.0545n 0 201.3636n 0
++ 201.4636n {vdd} 215.5682n {vdd} 215.6682n 0 229.7727n 0 229.8727n {vdd} 300.7955n {vdd} 300.8955n 0
++ 315.0000n 0 315.1000n {vdd} 343.4091n {vdd} 343.5091n 0 371.8182n 0 371.9182n {vdd} 400.2273n {vdd}
 + 400.3273n 0)
-vlo los 0 pwl(0 0 16.7045n 0 16.8045n {vddd} 45.1136n {vddd} 45.2136n 0 59.3182n 0 59.4182n {vddd}
-+ 73.5227n {vddd} 73.6227n 0 101.9318n 0 102.0318n {vddd} 116.1364n {vddd} 116.2364n 0 158.7500n 0
-+ 158.8500n {vddd} 201.3636n {vddd} 201.4636n 0 215.5682n 0 215.6682n {vddd} 243.9773n {vddd} 244.0773n 0
-+ 272.3864n 0 272.4864n {vddd} 300.7955n {vddd} 300.8955n 0 315.0000n 0 315.1000n {vddd} 329.2045n {vddd}
-+ 329.3045n 0 357.6136n 0 357.7136n {vddd} 386.0227n {vddd} 386.1227n 0 400.2273n 0 400.3273n {vddd}
-+ 414.4318n {vddd} 414.5318n 0)
+vlo los 0 pwl(0 0 16.7045n 0 16.8045n {vdd} 45.1136n {vdd} 45.2136n 0 59.3182n 0 59.4182n {vdd}
++ 73.5227n {vdd} 73.6227n 0 101.9318n 0 102.0318n {vdd} 116.1364n {vdd} 116.2364n 0 158.7500n 0
++ 158.8500n {vdd} 201.3636n {vdd} 201.4636n 0 215.5682n 0 215.6682n {vdd} 243.9773n {vdd} 244.0773n 0
++ 272.3864n 0 272.4864n {vdd} 300.7955n {vdd} 300.8955n 0 315.0000n 0 315.1000n {vdd} 329.2045n {vdd}
++ 329.3045n 0 357.6136n 0 357.7136n {vdd} 386.0227n {vdd} 386.1227n 0 400.2273n 0 400.3273n {vdd}
++ 414.4318n {vdd} 414.5318n 0)
 vrst rst_ns 0 pwl(0 0 49.6136n 0 49.7136n {vddd} 331.7045n {vddd} 331.8045n 0 362.1136n 0 362.2136n {vddd})
 rhi his hi 50
 rlo los lo 50
