@@ -6,6 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/snotrim.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 COMMA := ,
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup netlists test ci tone signoff clean switches settle2 ota_ac
 
@@ -47,7 +48,7 @@ test: netlists
 
 # CI's test command: unit tests, then the whole sign-off
 ci: test
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) --record
 
 # main job: the whole modulator converting a -6 dBFS tone at typical
 tone: netlists

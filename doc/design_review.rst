@@ -124,5 +124,6 @@ Second review
        leaves the integrators stuck at a rail.
      - serious
      - Reset ties both summing nodes to vcmi and shorts the two outputs together, so the CMFB holds vcm
-       and C_I keeps vcm - vcmi.
+       and C_I keeps vcm - vcmi. The summing switches stay open in reset, so no sampled charge reaches
+       C_I while the integrators are held.
      - Rows ota2_phase_margin (reset loop), cmfb_startup and dc_mean_error.

@@ -23,6 +23,11 @@ between blocks, doc/design.md explains the design, and doc/design_review.rst kee
 
 RESULTS_TABLE
 
+Every figure above comes from the schematic (kit transistors, MIM capacitors and rppd resistors with junction
+areas and estimated wire loads); nothing is drawn or extracted yet. The rows of the model, the trim, the
+logic and the flow print nothing yet, because those parts are not built; signoff/pending lists them with the
+other open items.
+
 ## Running it
 
 Two commands set up a fresh machine and run the main job, the whole modulator converting a -6 dBFS tone at

@@ -1,22 +1,28 @@
-# Tone run stopped at 2.05 µs
+# Whole-macro runs stopped with "timestep too small"
 
 ## Seen
 
-The tone bench at typical stopped at 2.046 µs with "Timestep too small" at v2n, with reltol 1e-3, trtol 20 and
-the default abstol and vntol. The same deck with another stop time, or with reltol 1e-4, ran through.
+The tone bench at typical stopped with "Timestep too small" at 2.05 µs (node v2n), and after a first fix at
+10.97 µs (plate A of the resonator). Copies of the deck with other tolerances stopped at 0.19 µs (vrefp)
+and 3.14 µs (vrefn). Each run stopped at the same time when it was repeated, but any change to the options
+or to the circuit moved the failure somewhere else.
 
 ## Cause
 
-At the rising clk edge that ends phi2, the 16 µm summing switches of the second integrator inject about
-0.15 V of common mode into its summing nodes, and the comparators start to regenerate on v2 at the same
-moment. The Newton iteration failed to converge there with the tight absolute tolerances.
+All of these decks ran with trtol = 20, which we had set to save time points. Saving every node of the
+0.19 µs failure showed the last accepted steps: 120 ps each, in the middle of the edge group that follows
+the rising clk edge, with the comparator outputs and the clock generator's delay nodes moving by 0.7 V in
+a single step. The truncation-error check, loosened twentyfold, let these steps through. The next step's
+Newton iteration then started far from the solution and failed, and the step was cut down to 1e-21 s,
+where the charge currents are lost in rounding and no step converges.
 
 ## Fix
 
-abstol 1e-10 and vntol 1e-5 in the whole-macro decks (tone, dc, startup). The run then passed the same edge.
-The injection itself stays, and it is common mode.
+The whole-macro decks (tone, dc, startup) run with the default trtol and reltol = 2e-3, abstol = 1e-10,
+vntol = 1e-5 and a 1 ns maximum step. The looser reltol pays for the tighter truncation check, so a run
+costs about as many Newton iterations as before.
 
 ## Run
 
-`signoff sim signoff/snotrim.toml tone --corner typical` (schematic), and copies of its deck with other
-options, each stopped at 2.3 µs.
+`signoff sim signoff/snotrim.toml tone --corner typical` (schematic) and copies of its deck with other
+options. The 0.19 µs failure was kept with `.save all` and `write` after the aborted `tran`.
