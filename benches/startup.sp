@@ -4,9 +4,9 @@
 .include cells/int2.spice
 .include cells/snotrim.spice
 * 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point.
-* reltol 1e-3 with trtol 20 gave the same dc bitstream as reltol 1e-4 in a third of the time, and the
-* looser abstol and vntol carry the tone run through the clock edges where tighter ones stalled.
-.option method=gear reltol=1e-3 trtol=20 itl4=40 abstol=1e-10 vntol=1e-5 rshunt=1e10
+* Keep the default trtol: at 20 the step control let comparator and clock edges through in single
+* 120 ps steps, and the next step failed with "timestep too small". reltol 2e-3 pays for it.
+.option method=gear reltol=2e-3 itl4=40 abstol=1e-10 vntol=1e-5 rshunt=1e10
 .param fclk=70.4meg period={1/fclk} vcm=0.6 ramp=1u trim_code=3
 
 * supplies and every bench level ramp together over 1 us

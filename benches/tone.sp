@@ -6,9 +6,9 @@
 .include benches/supplies.inc
 .include benches/tone_stimulus.inc
 * 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point.
-* reltol 1e-3 with trtol 20 gave the same dc bitstream as reltol 1e-4 in a third of the time, and the
-* looser abstol and vntol carry the tone run through the clock edges where tighter ones stalled.
-.option method=gear reltol=1e-3 trtol=20 itl4=40 abstol=1e-10 vntol=1e-5 rshunt=1e10
+* Keep the default trtol: at 20 the step control let comparator and clock edges through in single
+* 120 ps steps, and the next step failed with "timestep too small". reltol 2e-3 pays for it.
+.option method=gear reltol=2e-3 itl4=40 abstol=1e-10 vntol=1e-5 rshunt=1e10
 
 * reset released between clock edges; the tone starts at the next rising edge
 vrst rst_src 0 pwl(0 0 {4.25*period} 0 {4.25*period+100p} {vddd})
@@ -22,10 +22,10 @@ rinn inn_src inn 50
 
 xdut vdda vddd 0 inp inn vrefp vrefn vthp vthn clk rst_n trim2 trim1 trim0 dout1 dout0 snotrim
 
-.save v(clk) v(rst_n) v(dout1) v(dout0) v(inp_src) v(inn_src) i(vdda)
+.save v(clk) v(rst_n) v(dout1) v(dout0) v(inp_src) v(inn_src) v(vdda) i(vdda)
 .control
 let stop = 1094/70.4e6
-tran 0.5n $&stop
+tran 1n $&stop
 let xin = (v(inp_src)-v(inn_src))/0.5
 wrdata tone.dat v(clk) v(rst_n) v(dout1) v(dout0) xin
 
