@@ -22,6 +22,13 @@ The whole-macro decks (tone, dc, startup) run with the default trtol and reltol 
 vntol = 1e-5 and a 1 ns maximum step. The looser reltol pays for the tighter truncation check, so a run
 costs about as many Newton iterations as before.
 
+The tone's SNDR agrees across the options that run through: 51.4 dB with these options (71 minutes) and
+51.1 dB with reltol 1e-3 (94 minutes), against 52.9 dB for the ideal loop on the same stimulus. With trtol 20
+two runs that got through gave 50.8 dB, and 44.4 dB when a 0.1 fF shunt was added to every node, which is
+below the worst of 2,000 ideal-loop draws over ±0.5 % of amplitude and ±3° of phase (47.5 dB in
+runs/stimulus.txt, from `make stimulus`). We take that spread as the
+error of the loose step control, and keep trtol at its default.
+
 ## Run
 
 `signoff sim signoff/snotrim.toml tone --corner typical` (schematic) and copies of its deck with other
