@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .bitstream import rising_crossings
+
 
 class WaveformError(ValueError):
     pass
@@ -11,10 +13,9 @@ def clock_edges(time, clock):
     """Times at which the clock crosses half its high level, either way, interpolated."""
     time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
     threshold = np.max(clock) / 2
-    above = clock >= threshold
-    index = np.flatnonzero(above[:-1] != above[1:])
-    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    rising = rising_crossings(time, clock, threshold)
+    falling = rising_crossings(time, -clock, -threshold)
+    return np.sort(np.concatenate([rising, falling]))
 
 
 def phase_end_samples(time, clock, waveform, lead):
