@@ -41,7 +41,7 @@ slow_cold and −40 °C. C_I1 is 1 pF (16 units), so a1 = 1/4.
 
 The input gates are transmission gates with L = 0.3 µm, where the kit's thresholds are lower than at
 minimum length. `make switches` sweeps every switch's on-resistance from 0.35 V to 0.85 V at slow_cold and
-−40 °C and records the result in runs/switches.txt. The first integrator's branch stays near 300 Ω and the
+−40 °C on the schematic and records the result in runs/switches.txt. The first integrator's branch stays near 300 Ω and the
 second's near 390 Ω, both under the 400 Ω that the settling budget assumes.
 
 ### Resonator and trim
