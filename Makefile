@@ -48,7 +48,7 @@ test: netlists
 
 # CI's test command: unit tests, then the whole sign-off
 ci: test
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS) --record
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # main job: the whole modulator converting a -6 dBFS tone at typical
 tone: netlists
