@@ -78,6 +78,7 @@ rshort4 o4p o4n 1k
 ci4p o4p cmi4 1p
 ci4n o4n cmi4 1p
 bcm4 cmerr4 0 v=abs((v(o4p)+v(o4n))/2-{vcm})
+bcms4 cms4 0 v=(v(o4p)+v(o4n))/2-{vcm}
 
 .control
 * operating point and current of the whole cell
@@ -132,6 +133,9 @@ print swing_high_db swing_low_db swing_mid_db
 tran 0.1n 3u
 meas tran ready_s when v(cmerr4)=0.025 fall=last
 meas tran cm_end avg v(cmerr4) from=2.8u to=3u
+meas tran cms_end avg v(cms4) from=2.8u to=3u
+let cm_signed_mv = cms_end*1e3
+print cm_signed_mv
 let ready_us = ready_s*1e6
 let cm_error_mv = cm_end*1e3
 print ready_us cm_error_mv

@@ -13,10 +13,10 @@ T {sense, 19 fF} -40 -155 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=Ccn model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 1 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 -170 0 1 {name=l8 sig_type=std_logic lab=ctrl}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=Cg model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=Cg model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 1 {name=l10 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 400 -170 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {387 fF: CM loop near 50 to 90 MHz} 360 -155 0 0 0.25 0.25 {}
+T {941 fF: divides down the 50 uA steering gain, so the reset-state CM loop still crosses near 100 MHz} 360 -155 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Csp1 model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l14 sig_type=std_logic lab=tp1}
 C {lab_pin.sym} 0 30 0 1 {name=l15 sig_type=std_logic lab=bp}

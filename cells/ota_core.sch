@@ -30,18 +30,18 @@ C {lab_pin.sym} 730 -400 0 0 {name=l22 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 770 -370 0 1 {name=l23 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 770 -400 0 1 {name=l24 sig_type=std_logic lab=vdda}
 T {360 uA} 710 -355 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=Mie l=1u w=13.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=Mie l=1u w=27u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 980 -400 0 0 {name=l28 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 -370 0 1 {name=l29 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1020 -400 0 1 {name=l30 sig_type=std_logic lab=vdda}
-T {steering source, 30 uA} 960 -355 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -400 0 0 {name=Mir l=1u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {steering source, 60 uA} 960 -355 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -400 0 0 {name=Mir l=1u w=18u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -430 0 1 {name=l33 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1230 -400 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1270 -370 0 1 {name=l35 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1270 -400 0 1 {name=l36 sig_type=std_logic lab=vdda}
-T {replica, 20 uA} 1210 -355 0 0 0.25 0.25 {}
+T {replica, 40 uA} 1210 -355 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=Mic l=1u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1480 -400 0 0 {name=l40 sig_type=std_logic lab=ibias}
@@ -94,13 +94,13 @@ C {lab_pin.sym} 480 160 0 0 {name=l86 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 520 190 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 160 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {reference, a third of a load, drain held as the loads' are} 460 205 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=Me l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=Me l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 130 0 1 {name=l91 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 780 160 0 0 {name=l92 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 820 190 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 160 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {steers 20 of the 30 uA at vg; Vgs near vcm} 760 205 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=Mr l=0.5u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steers 50 of the 60 uA at vg; Vgs near vcm} 760 205 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=Mr l=0.5u w=1.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 1 {name=l97 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1080 160 0 0 {name=l98 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1120 190 0 1 {name=l99 sig_type=std_logic lab=vss}
@@ -192,8 +192,8 @@ C {lab_pin.sym} 1760 370 0 1 {name=l184 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1760 430 0 1 {name=l185 sig_type=std_logic lab=vss}
 T {estimated wire loads} -100 470 0 0 0.3 0.3 {}
 T {Junction areas are left to the kit's model, which derives as, ad, ps and pd from w and ng.} -100 520 0 0 0.3 0.3 {}
-T {Mr is narrower than Me so that vbref sits about 10 mV high. That cancels the tail's current loss at} -100 560 0 0 0.3 0.3 {}
-T {0.2 V of Vsd, and the clocked output common mode stays within 13 mV of vcm at every corner.} -100 590 0 0 0.3 0.3 {}
+T {The steering pair runs at 50 uA, so the tail's current loss at 0.2 V of Vsd moves the output common mode 2.5 times less than at 20 uA.} -100 560 0 0 0.3 0.3 {}
+T {Mr is 5 % narrower than Me's density asks, so vbref sits a few mV high; the clocked common mode stays within 9 mV of vcm (runs/ota_ac_temperatures.txt).} -100 590 0 0 0.3 0.3 {}
 C {iopin.sym} 2200 -400 0 0 {name=p0 lab=vdda}
 C {iopin.sym} 2200 -380 0 0 {name=p1 lab=vss}
 C {iopin.sym} 2200 -360 0 0 {name=p2 lab=inp}

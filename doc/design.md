@@ -82,9 +82,12 @@ and the integrators integrated while they were meant to be held.
 
 Both integrators use the same cell (cells/ota.sch): a two-stage Miller OTA with a PMOS input pair at vcmi,
 cascoded NMOS loads, a class-A NMOS output stage and a 75 fF Miller capacitor with a 2.6 kΩ nulling resistor.
-It draws about 0.85 mA from vdda at every corner (runs/ota_ac.txt, schematic). The CMFB is switched-capacitor. In φ2 four small capacitors are charged between
+It draws about 0.9 mA from vdda at every corner (runs/ota_ac.txt, schematic). The CMFB is switched-capacitor. In φ2 four small capacitors are charged between
 vrefp or vrefn and a bias voltage, and in φ1 they are put between the outputs and the control node beside
-the sense capacitors, so the outputs settle at the midpoint of the pair. Long keeper PMOS chains give the CMFB node a DC path, so the operating point is defined
+the sense capacitors, so the outputs settle at the midpoint of the pair. The CMFB steers 50 µA of a 60 µA source at the
+loads' reference, against a 40 µA replica; that gain keeps the tail's current loss at 1.08 V from moving the
+output common mode, and a 941 fF capacitor on the CMFB node divides it back down so that the continuous
+common-mode loop is no faster than the integrators' reset margins allow (doc/failures/cmfb-replica-hot.md). Long keeper PMOS chains give the CMFB node a DC path, so the operating point is defined
 before the clock starts. The xschem symbols pass no junction areas, and the kit's model then computes them
 from the width, which is what we want on a schematic.
 
