@@ -27,22 +27,27 @@ that the row names, from the CI run of a fresh clone. runs/ci-values.csv is a co
 
 | Row | Limit | Figure | At | Status |
 |---|---|---|---|---|
-| tone_sndr_typical | ≥ 48 dB | 51.4 dB (ideal loop 52.9 dB) | typical | met |
-| analog_power | ≤ 6 mW | 2.22 mW | typical | met |
-| dc_mean_error | ≤ 0.02 FS | 0.0109 FS | typical (0.0031 at slow_cold and fast_hot) | met |
-| ota_dc_gain | ≥ 60 dB | 65.9 dB | slow_cold | met |
+| tone_sndr_typical | ≥ 48 dB | 54.7 dB (ideal loop 52.9 dB) | typical | met |
+| analog_power | ≤ 6 mW | 2.35 mW | typical | met |
+| dc_mean_error | ≤ 0.02 FS | 0.0031 FS | every corner | met |
+| ota_dc_gain | ≥ 60 dB | 66.4 dB | slow_cold | met |
 | ota_phase_margin | ≥ 60° | 62.2° | fast_hot | met |
-| int1_settling | ≤ 0.5 % | 0.269 % | slow_cold, 85 °C | met |
-| ota2_phase_margin | ≥ 60° | 68.5° | fast_hot | met |
-| bias_startup | 5 µA to 50 µA | 12.2 µA to 30.9 µA | all but slow_cold at 85 °C, where the run's figures are dropped (20.6 µA printed) | open |
-| cmfb_startup | ≤ 2 µs | 1.28 µs | all but slow_cold at 85 °C, where the second integrator's common mode stays 32.5 mV from vcm | open |
-| charge_spread (ours) | ≤ 0.2 % | 0.097 % | typical (0.050 % at slow_cold, 0.034 % at fast_hot) | met |
+| int1_settling | ≤ 0.5 % | 0.263 % | slow_cold, 85 °C | met |
+| ota2_phase_margin | ≥ 60° | 68.6° | fast_hot | met |
+| bias_startup | 5 µA to 50 µA | 12.2 µA to 30.9 µA | every corner, −40 °C and 85 °C | met |
+| cmfb_startup | ≤ 2 µs | 1.60 µs | slow_cold, 85 °C | met |
+| charge_spread (ours) | ≤ 0.2 % | 0.097 % | typical (0.048 % at slow_cold, 0.054 % at fast_hot) | met |
 | sndr_trimmed, g1_trimmed_error, model_agreement | | not built | | open |
 | logic_failures, logic_reset_unknown, flow_* | | not built | | open |
 
 The charge bench places the trim codes around the design value ρ = 0.02592. Code 3 gives ρ = 0.02634
 (+1.6 %) and code 4 gives 0.02574 (−0.7 %) at typical. The planted fault, the resonator's plate B left
 without its reset, makes charge_spread fail at every corner, as it must.
+
+The tone row's figure comes from one 1,024-sample record. Its SNDR moves by a few dB with small circuit
+changes: in single-corner tone runs at typical during the CMFB fix (doc/failures/cmfb-replica-hot.md, schematic),
+two variants of the OTA read 49.1 dB and 54.7 dB, while the ideal loop reads 52.9 dB. A figure from several
+records is not built yet.
 
 Every figure comes from the schematic (kit transistors, MIM capacitors and rppd resistors with junction
 areas and estimated wire loads), and nothing is drawn or extracted yet. The rows of the model, the trim,
@@ -59,8 +64,8 @@ the typical corner, and then every test and the sign-off:
 
 `make setup` installs the Python packages that the project imports into build/venv. `make tone` runs the
 tone bench at typical and prints its SNDR and power. `make ci` is the test command that `.ci/run` calls: the
-unit tests and `signoff run signoff/snotrim.toml`, whole. The whole CI run took 77 minutes on 8 cores,
-against an aim of 30. The tone run is its critical path, at about an hour of simulation for its 1,094
+unit tests and `signoff run signoff/snotrim.toml`, whole. The whole CI run took 55 minutes on 8 cores,
+against an aim of 30. The tone run is its critical path, at about 45 minutes of simulation for its 1,094
 clock cycles.
 
 The project needs these tools, which the machine image provides: ngspice, xschem, the IHP SG13G2 PDK under
