@@ -27,8 +27,8 @@ xdrive1 vddd 0 phi2_b phi2d phi2d_b up down reset 0 0 0
 + phi2_run gpah_b gpal gpbh_b gpbl gnah_b gnal gnbh_b gnbl reset_b t2_b t1_b t0_b int1_drive
 xload2 vdda vddd 0 vcm vcm vcmi vcmi vcm vcm vrefp vrefn vcmi
 + phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset int2_sc
-xota1 vdda 0 vcmi vcmi vcm vcm ib1 vrefp vrefn phi1 phi1_b phi2 phi2_b ota
-xota2 vdda 0 vcmi vcmi vcm vcm ib2 vrefp vrefn phi1 phi1_b phi2 phi2_b ota
+xota1 vdda 0 vcmi vcmi vcm vcm vcm vcm ib1 vrefp vrefn phi1 phi1_b phi2 phi2_b reset ota
+xota2 vdda 0 vcmi vcmi vcm vcm vcm vcm ib2 vrefp vrefn phi1 phi1_b phi2 phi2_b reset ota2
 iib1 ib1 0 10u
 iib2 ib2 0 10u
 xcmphi vdda 0 vcm vcm vcm vcm latch hi hi_b comparator

@@ -30,9 +30,8 @@ cthp vthp 0 100p
 cthn vthn 0 100p
 ccmi vcmi 0 100p
 
-* bias currents, sunk as the bias block does
-ib1 ibias1 0 10u
-ib2 ibias2 0 10u
+* both OTAs' currents from the bias cell
+xbias vdda 0 ibias1 ibias2 bias
 
 * input held at vcm
 vin_src in_src 0 {vcm}
@@ -71,16 +70,19 @@ rtrim2 trim2_src trim2 50
 rtrim1 trim1_src trim1 50
 rtrim0 trim0_src trim0 50
 
-* First integrator. Its OTA is placed as the cell's two halves, as cells/ota.sch joins them, so that
-* the break sits after the output stage and before the CMFB sense. Then the common-mode loops, through
-* the CMFB and through the integrating capacitors, are broken at one point as the differential loop is.
-xcore1 vdda 0 s1p s1n o1p o1n ibias1 ctrl1 vbref1 ota_core
-xcmfb1 vdda 0 v1p v1n ctrl1 vbref1 vrefp vrefn phi1 phi1_b phi2 phi2_b ota_cmfb
+* First integrator, broken between the OTA's output stage (o1p, o1n) and its CMFB sense.
+* The network and the CMFB both hang on v1p, v1n, so the common-mode loops through the CMFB and
+* through the integrating capacitors are broken at the same point as the differential loop.
+xota1 vdda 0 s1p s1n o1p o1n v1p v1n ibias1 vrefp vrefn phi1 phi1_b phi2 phi2_b reset ota
 xnet1 vdda 0 inp inn s1p s1n v1p v1n v2p v2n vrefp vrefn vcmi
 + phi1 phi1d phi1d_b phi2_run phi2d phi2d_b gpah_b gpal gpbh_b gpbl gnah_b gnal gnbh_b gnbl
 + reset reset_b trim2 trim2_b trim1 trim1_b trim0 trim0_b int1_sc
 xdrive1 vddd 0 phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0
 + phi2_run gpah_b gpal gpbh_b gpbl gnah_b gnal gnbh_b gnbl reset_b trim2_b trim1_b trim0_b int1_drive
+xws1p s1p 0 cparasitic c=2f
+xws1n s1n 0 cparasitic c=2f
+xwv1p v1p 0 cparasitic c=4f
+xwv1n v1n 0 cparasitic c=4f
 
 * Tian's injection: a series source after the driving side, a shunt current on the loaded side
 vinjp m1p o1p dc 0 ac {vamp}
@@ -91,7 +93,7 @@ vsensep m1p v1p 0
 vsensen m1n v1n 0
 
 * second integrator as the load, in the same state
-xota2 vdda 0 s2p s2n v2p v2n ibias2 vrefp vrefn phi1 phi1_b phi2 phi2_b ota
+xota2 vdda 0 s2p s2n v2p v2n v2p v2n ibias2 vrefp vrefn phi1 phi1_b phi2 phi2_b reset ota2
 xnet2 vdda vddd 0 v1p v1n s2p s2n v2p v2n vrefp vrefn vcmi
 + phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset int2_sc
 

@@ -7,10 +7,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from snotrim.loopgain import loop_gain, margin, amplifier_gain_db, read_wrdata
+from snotrim.loopgain import LoopGainError, amplifier_gain_db, loop_gain, margin, read_wrdata
 
 BENCHES = ("loop1", "loop2")
 STATES = {1: "integration", 2: "hold", 3: "reset in phi1", 4: "reset in phi2"}
+NAMES = {1: "int", 2: "hold", 3: "reset1", 4: "reset2"}
 DIFFERENTIAL, COMMON = 1, 0
 SWEEP = (1e3, 1e10)
 
@@ -29,47 +30,85 @@ def which_bench(folder):
     return found[0]
 
 
-def run(folder, bench, state, mode, kind):
-    return read_wrdata(os.path.join(folder, f"{bench}_s{state}_m{mode}_i{kind}.txt"), span=SWEEP)
+def read_runs(folder, bench):
+    """Every run of the bench, so that a missing or garbled file stops the post before anything is judged."""
+    runs = {}
+    for state in STATES:
+        for mode in (DIFFERENTIAL, COMMON):
+            voltage, current = (read_wrdata(os.path.join(folder, f"{bench}_s{state}_m{mode}_i{kind}.txt"), span=SWEEP)
+                                for kind in (1, 2))
+            runs[state, mode] = voltage, loop_gain(voltage, current)
+    return runs
 
 
-def loop_margin(folder, bench, state, mode):
-    voltage = run(folder, bench, state, mode, 1)
-    current = run(folder, bench, state, mode, 2)
-    try:
-        return margin(voltage.frequency, loop_gain(voltage, current))
-    except ValueError as error:
-        kind = "differential" if mode == DIFFERENTIAL else "common-mode"
-        raise RuntimeError(f"{kind} loop in {STATES[state]}: {error}") from None
+def judge(runs):
+    """Margin of every loop that has one. A loop that can't be judged gets the reason instead."""
+    results = {}
+    # Reset shorts the outputs, so only the common-mode loop is closed there.
+    loops = [(1, DIFFERENTIAL), (2, DIFFERENTIAL)] + [(state, COMMON) for state in STATES]
+    for state, mode in loops:
+        voltage, gain = runs[state, mode]
+        try:
+            results[state, mode] = margin(voltage.frequency, gain)
+        except LoopGainError as error:
+            results[state, mode] = str(error)
+    return results
+
+
+def describe(state, mode):
+    kind = "differential" if mode == DIFFERENTIAL else "common-mode"
+    return f"{kind} loop in {STATES[state]}"
+
+
+def worst(results, loops):
+    """The lowest margin of the loops, or None when one of them has no margin."""
+    margins = [results[loop] for loop in loops]
+    if any(isinstance(found, str) for found in margins):
+        return None
+    return min(found.phase_margin_deg for found in margins)
+
+
+def report(bench, runs, results):
+    lines = []
+
+    def figure(name, value, digits=2):
+        if value is not None:
+            lines.append(f"{name} = {value:.{digits}f}")
+
+    def judged(loop):
+        return None if isinstance(results[loop], str) else results[loop]
+
+    integration, hold = judged((1, DIFFERENTIAL)), judged((2, DIFFERENTIAL))
+    resets = [(3, COMMON), (4, COMMON)]
+    if bench == "loop1":
+        figure("pm_deg", integration and integration.phase_margin_deg)
+    else:
+        figure("pm_deg", worst(results, [(1, DIFFERENTIAL), (2, DIFFERENTIAL)] + resets))
+        figure("pm_int_deg", integration and integration.phase_margin_deg)
+    figure("gain_db", amplifier_gain_db(runs[1, DIFFERENTIAL][0]))
+    figure("ugf_mhz", integration and integration.crossover_hz / 1e6, 1)
+    figure("loop_gain_db", integration and integration.peak_gain_db)
+    figure("pm_hold_deg", hold and hold.phase_margin_deg)
+    figure("ugf_hold_mhz", hold and hold.crossover_hz / 1e6, 1)
+    figure("pm_reset_deg", worst(results, resets))
+    figure("cm_pm_deg", worst(results, [(state, COMMON) for state in STATES]))
+    for state, name in NAMES.items():
+        common = judged((state, COMMON))
+        figure(f"cm_pm_{name}_deg", common and common.phase_margin_deg)
+        figure(f"cm_ugf_{name}_mhz", common and common.crossover_hz / 1e6, 1)
+
+    for loop, found in results.items():
+        if isinstance(found, str):
+            lines.append(f"not judged, {describe(*loop)}: {found}")
+    return lines
 
 
 def main():
     folder = environment("SIGNOFF_DIR")
     bench = which_bench(folder)
-
-    # Reset shorts the outputs, so only the common-mode loop is closed there.
-    integration = loop_margin(folder, bench, 1, DIFFERENTIAL)
-    hold = loop_margin(folder, bench, 2, DIFFERENTIAL)
-    common = {state: loop_margin(folder, bench, state, COMMON) for state in STATES}
-    reset = min(common[3].phase_margin_deg, common[4].phase_margin_deg)
-    worst_common = min(result.phase_margin_deg for result in common.values())
-    gain = amplifier_gain_db(run(folder, bench, 1, DIFFERENTIAL, 1))
-
-    if bench == "loop1":
-        print(f"pm_deg = {integration.phase_margin_deg:.2f}")
-    else:
-        print(f"pm_deg = {min(integration.phase_margin_deg, hold.phase_margin_deg, reset):.2f}")
-        print(f"pm_int_deg = {integration.phase_margin_deg:.2f}")
-    print(f"gain_db = {gain:.2f}")
-    print(f"ugf_mhz = {integration.crossover_hz / 1e6:.1f}")
-    print(f"loop_gain_db = {integration.peak_gain_db:.2f}")
-    print(f"pm_hold_deg = {hold.phase_margin_deg:.2f}")
-    print(f"ugf_hold_mhz = {hold.crossover_hz / 1e6:.1f}")
-    print(f"pm_reset_deg = {reset:.2f}")
-    print(f"cm_pm_deg = {worst_common:.2f}")
-    for state, name in ((1, "int"), (2, "hold"), (3, "reset1"), (4, "reset2")):
-        print(f"cm_pm_{name}_deg = {common[state].phase_margin_deg:.2f}")
-        print(f"cm_ugf_{name}_mhz = {common[state].crossover_hz / 1e6:.1f}")
+    runs = read_runs(folder, bench)
+    for line in report(bench, runs, judge(runs)):
+        print(line)
 
 
 if __name__ == "__main__":

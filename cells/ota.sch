@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {ota: fully differential two-stage Miller OTA with switched-capacitor CMFB} -100 -300 0 0 0.4 0.4 {}
-C {ota_core.sym} 0 0 0 0 {name=xcore}
+T {outp, outn are the output-stage drains and senp, senn the CMFB sense. The wrapper joins them, and the loop benches break the loop there.} -100 -250 0 0 0.25 0.25 {}
+C {ota_core.sym} 0 0 0 0 {name=xcore cmw=8e-6 w1=10e-6 l1=0.4e-6 nt=12}
 C {ota_cmfb.sym} 500 0 0 0 {name=xcmfb}
 C {lab_pin.sym} -100 -40 0 0 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -100 -20 0 0 {name=l4 sig_type=std_logic lab=vss}
@@ -16,10 +17,11 @@ C {lab_pin.sym} 100 -40 0 1 {name=l8 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 100 -20 0 1 {name=l9 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 100 0 0 1 {name=l10 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 100 20 0 1 {name=l11 sig_type=std_logic lab=vbref}
+C {lab_pin.sym} 100 40 0 1 {name=l24 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 400 -50 0 0 {name=l12 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 400 -30 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 -10 0 0 {name=l14 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 400 10 0 0 {name=l15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 400 -10 0 0 {name=l14 sig_type=std_logic lab=senp}
+C {lab_pin.sym} 400 10 0 0 {name=l15 sig_type=std_logic lab=senn}
 C {lab_pin.sym} 400 30 0 0 {name=l16 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 400 50 0 0 {name=l17 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 600 -50 0 1 {name=l18 sig_type=std_logic lab=vrefp}
@@ -34,10 +36,13 @@ C {iopin.sym} 900 -160 0 0 {name=p2 lab=inp}
 C {iopin.sym} 900 -140 0 0 {name=p3 lab=inn}
 C {iopin.sym} 900 -120 0 0 {name=p4 lab=outp}
 C {iopin.sym} 900 -100 0 0 {name=p5 lab=outn}
-C {iopin.sym} 900 -80 0 0 {name=p6 lab=ibias}
-C {iopin.sym} 900 -60 0 0 {name=p7 lab=vrefp}
-C {iopin.sym} 900 -40 0 0 {name=p8 lab=vrefn}
-C {iopin.sym} 900 -20 0 0 {name=p9 lab=phi1}
-C {iopin.sym} 900 0 0 0 {name=p10 lab=phi1_b}
-C {iopin.sym} 900 20 0 0 {name=p11 lab=phi2}
-C {iopin.sym} 900 40 0 0 {name=p12 lab=phi2_b}
+C {iopin.sym} 900 -80 0 0 {name=p6 lab=senp}
+C {iopin.sym} 900 -60 0 0 {name=p7 lab=senn}
+C {iopin.sym} 900 -40 0 0 {name=p8 lab=ibias}
+C {iopin.sym} 900 -20 0 0 {name=p9 lab=vrefp}
+C {iopin.sym} 900 0 0 0 {name=p10 lab=vrefn}
+C {iopin.sym} 900 20 0 0 {name=p11 lab=phi1}
+C {iopin.sym} 900 40 0 0 {name=p12 lab=phi1_b}
+C {iopin.sym} 900 60 0 0 {name=p13 lab=phi2}
+C {iopin.sym} 900 80 0 0 {name=p14 lab=phi2_b}
+C {iopin.sym} 900 100 0 0 {name=p15 lab=reset}

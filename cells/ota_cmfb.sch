@@ -187,7 +187,7 @@ C {lab_pin.sym} 820 870 0 1 {name=l179 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 780 900 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 930 0 1 {name=l181 sig_type=std_logic lab=kn4}
 C {lab_pin.sym} 820 900 0 1 {name=l182 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=Cwctrl model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=Cwctrl model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1200 670 0 1 {name=l184 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1200 730 0 1 {name=l185 sig_type=std_logic lab=vss}
 C {iopin.sym} 1600 700 0 0 {name=p0 lab=vdda}

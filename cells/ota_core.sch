@@ -12,18 +12,18 @@ C {lab_pin.sym} -20 -400 0 0 {name=l4 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -370 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -400 0 1 {name=l6 sig_type=std_logic lab=vdda}
 T {ibias diode, 10 uA} -40 -355 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=Mt l=1u w=27u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=Mt l=1u w='2.25u*nt' ng=nt m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -430 0 1 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 230 -400 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 270 -370 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 270 -400 0 1 {name=l12 sig_type=std_logic lab=vdda}
-T {tail, 60 uA} 210 -355 0 0 0.25 0.25 {}
+T {tail, nt fingers of 5 uA} 210 -355 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M7a l=1u w=162u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 1 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 480 -400 0 0 {name=l16 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 -370 0 1 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 -400 0 1 {name=l18 sig_type=std_logic lab=vdda}
-T {360 uA, so that INT1 keeps its margin while INT2 crosses near 170 MHz} 460 -355 0 0 0.25 0.25 {}
+T {360 uA} 460 -355 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -400 0 0 {name=M7b l=1u w=162u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -430 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 730 -400 0 0 {name=l22 sig_type=std_logic lab=ibias}
@@ -48,18 +48,18 @@ C {lab_pin.sym} 1480 -400 0 0 {name=l40 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1520 -370 0 1 {name=l41 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1520 -400 0 1 {name=l42 sig_type=std_logic lab=vdda}
 T {cascode bias, 10 uA} 1460 -355 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=l1 w=w1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l45 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l46 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -170 0 1 {name=l47 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 -200 0 1 {name=l48 sig_type=std_logic lab=tail}
-T {bulk on tail, 30 uA, moderate inversion for headroom} -40 -155 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -200 0 0 {name=M2 l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bulk on tail, moderate inversion for headroom} -40 -155 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -200 0 0 {name=M2 l=l1 w=w1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 1 {name=l51 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 230 -200 0 0 {name=l52 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 270 -170 0 1 {name=l53 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 270 -200 0 1 {name=l54 sig_type=std_logic lab=tail}
-T {30 fF of input, 3 % of beta} 210 -155 0 0 0.25 0.25 {}
+T {w1 by l1} 210 -155 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3c l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l57 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 0 0 0 {name=l58 sig_type=std_logic lab=vcn}
@@ -144,50 +144,56 @@ C {sg13g2_pr/rppd.sym} 1650 -200 0 0 {name=Rza w=1e-6 l=10e-6 model=rppd body=vs
 C {lab_pin.sym} 1650 -230 0 1 {name=l137 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1650 -170 0 1 {name=l138 sig_type=std_logic lab=za}
 T {nulling resistor, 2.6 kohm} 1610 -155 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1650 -60 0 0 {name=Cma model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1650 -60 0 0 {name=Cma model=cap_cmim w=cmw l=cmw m=1 spiceprefix=X}
 C {lab_pin.sym} 1650 -90 0 1 {name=l141 sig_type=std_logic lab=za}
 C {lab_pin.sym} 1650 -30 0 1 {name=l142 sig_type=std_logic lab=xp}
-T {Miller, 75 fF} 1610 -15 0 0 0.25 0.25 {}
+T {Miller, cmw square} 1610 -15 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1850 -200 0 0 {name=Rzb w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1850 -230 0 1 {name=l145 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1850 -170 0 1 {name=l146 sig_type=std_logic lab=zb}
-C {sg13g2_pr/cap_cmim.sym} 1850 -60 0 0 {name=Cmb model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1850 -60 0 0 {name=Cmb model=cap_cmim w=cmw l=cmw m=1 spiceprefix=X}
 C {lab_pin.sym} 1850 -90 0 1 {name=l148 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 1850 -30 0 1 {name=l149 sig_type=std_logic lab=xn}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cwxp model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 160 0 0 {name=Mrs l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1870 130 0 1 {name=l190 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1830 160 0 0 {name=l191 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 1870 190 0 1 {name=l192 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1870 160 0 1 {name=l193 sig_type=std_logic lab=vss}
+T {Shorts the first stage in reset. The open-loop gain collapses, so the offset can no longer drive the outputs against the reset short.} 1810 205 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cwxp model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 370 0 1 {name=l151 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 0 430 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 400 0 0 {name=Cwxn model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 160 400 0 0 {name=Cwxn model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 160 370 0 1 {name=l154 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 160 430 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 400 0 0 {name=Cwtail model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 400 0 0 {name=Cwtail model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 320 370 0 1 {name=l157 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 430 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 400 0 0 {name=Cwvg model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 480 400 0 0 {name=Cwvg model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 480 370 0 1 {name=l160 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 480 430 0 1 {name=l161 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 400 0 0 {name=Cwoutp model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 400 0 0 {name=Cwoutp model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 640 370 0 1 {name=l163 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 640 430 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=Cwoutn model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=Cwoutn model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 800 370 0 1 {name=l166 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 430 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 400 0 0 {name=Cwcp model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 400 0 0 {name=Cwcp model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 960 370 0 1 {name=l169 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 960 430 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 400 0 0 {name=Cwcn model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 400 0 0 {name=Cwcn model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1120 370 0 1 {name=l172 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1120 430 0 1 {name=l173 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 400 0 0 {name=Cwvbref model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1280 400 0 0 {name=Cwvbref model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1280 370 0 1 {name=l175 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1280 430 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 400 0 0 {name=Cwvcn model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1440 400 0 0 {name=Cwvcn model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1440 370 0 1 {name=l178 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1440 430 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=Cwyp model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=Cwyp model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1600 370 0 1 {name=l181 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 1600 430 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 400 0 0 {name=Cwyn model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1760 400 0 0 {name=Cwyn model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1760 370 0 1 {name=l184 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 1760 430 0 1 {name=l185 sig_type=std_logic lab=vss}
 T {estimated wire loads} -100 470 0 0 0.3 0.3 {}
@@ -203,3 +209,4 @@ C {iopin.sym} 2200 -300 0 0 {name=p5 lab=outn}
 C {iopin.sym} 2200 -280 0 0 {name=p6 lab=ibias}
 C {iopin.sym} 2200 -260 0 0 {name=p7 lab=ctrl}
 C {iopin.sym} 2200 -240 0 0 {name=p8 lab=vbref}
+C {iopin.sym} 2200 -220 0 0 {name=p9 lab=reset}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname cmw=@cmw w1=@w1 l1=@l1 nt=@nt"
+template="name=x1 cmw=8e-6 w1=10e-6 l1=0.4e-6 nt=12"
 }
 V {}
 S {}
@@ -38,5 +38,8 @@ T {ctrl} 75 -6 0 1 0.2 0.2 {}
 L 7 80 20 100 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=vbref dir=inout}
 T {vbref} 75 14 0 1 0.2 0.2 {}
+L 7 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=reset dir=inout}
+T {reset} 75 34 0 1 0.2 0.2 {}
 T {@symname} -70 -85 0 0 0.3 0.3 {}
 T {@name} -70 65 0 0 0.3 0.3 {}

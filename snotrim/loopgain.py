@@ -9,6 +9,8 @@ COLUMNS = ("va", "vb", "ia", "ib", "vs")
 SHORTEST_SWEEP = 10
 # Where its gain peaks, a negative-feedback loop is near 0 degrees.
 PEAK_PHASE_LIMIT = 45.0
+# Bode's gain-phase relation: a minimum-phase loop falling at 20 dB a decade carries -90 degrees.
+DEGREES_PER_DB_DECADE = 90.0 / 20.0
 
 
 class LoopGainError(ValueError):
@@ -85,6 +87,18 @@ def loop_gain(voltage_run, current_run):
     return middlebrook(tv, ti)
 
 
+def peak_phase(frequency, magnitude, phase, peak):
+    """The loop's phase at its peak with the share of its slope there taken off.
+
+    A peak inside the sweep is flat. A loop whose poles lie below the sweep (the CMFB keepers at slow_cold)
+    peaks at the first frequency while still falling, and its phase there is mostly that of the fall.
+    """
+    first, last = max(peak - 1, 0), min(peak + 1, len(frequency) - 1)
+    decades = math.log10(frequency[last] / frequency[first])
+    slope = 20 * math.log10(magnitude[last] / magnitude[first]) / decades
+    return phase[peak] - DEGREES_PER_DB_DECADE * slope
+
+
 def margin(frequency, gain):
     """Crossover and phase margin of a loop gain T, taken at every fall of |T| through 1 and the worst kept."""
     magnitude = np.abs(gain)
@@ -93,7 +107,12 @@ def margin(frequency, gain):
     peak = int(np.argmax(magnitude))
     if magnitude[peak] <= 1:
         raise LoopGainError(f"the loop gain peaks at {magnitude[peak]:.3g}, so it never crosses 1")
-    if abs(phase[peak]) > PEAK_PHASE_LIMIT:
+    # The phase is known only to whole turns, so it is taken as the one that puts the peak nearest 0.
+    sign_phase = peak_phase(frequency, magnitude, phase, peak)
+    turns = round(sign_phase / 360.0)
+    phase = phase - 360.0 * turns
+    sign_phase -= 360.0 * turns
+    if abs(sign_phase) > PEAK_PHASE_LIMIT:
         raise LoopGainError(f"the loop gain has {phase[peak]:.0f} degrees at its peak ({frequency[peak]:.3g} Hz), "
                             "so the loop is not negative feedback there (an injection sign may be swapped)")
 

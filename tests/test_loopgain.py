@@ -131,6 +131,26 @@ def test_margin_keeps_the_worst_crossing(first, second):
     assert 0.89e6 <= result.crossover_hz <= 1e6
 
 
+def poles_below_the_sweep(frequency):
+    """A negative-feedback loop with two poles under 1 kHz and a zero that lifts its phase before it crosses."""
+    s = 2j * np.pi * frequency
+    return 3e7 * (1 + s / (2 * np.pi * 1e5)) / ((1 + s / (2 * np.pi * 300)) * (1 + s / (2 * np.pi * 3e3))
+                                                  * (1 + s / (2 * np.pi * 1e8)))
+
+
+def test_a_loop_still_falling_at_the_first_frequency_is_judged():
+    from_one_hertz = np.logspace(0, 10, 201)
+    expected = margin(from_one_hertz, poles_below_the_sweep(from_one_hertz))
+    frequency = np.logspace(3, 10, 141)
+    gain = poles_below_the_sweep(frequency)
+    assert abs(np.degrees(np.angle(gain[0]))) > 80
+    found = margin(frequency, gain)
+    assert found.phase_margin_deg == pytest.approx(expected.phase_margin_deg, abs=0.5)
+    assert found.crossover_hz == pytest.approx(expected.crossover_hz, rel=0.01)
+    with pytest.raises(LoopGainError, match="not negative feedback"):
+        margin(frequency, -gain)
+
+
 def test_a_loop_below_one_fails():
     frequency = np.logspace(3, 10, 141)
     with pytest.raises(LoopGainError, match="never crosses 1"):
@@ -242,6 +262,46 @@ def test_post_keeps_the_worst_common_mode_loop(twopole, twopole_low_margin, tmp_
     assert figures["pm_deg"] == pytest.approx(good, abs=0.01)
 
 
+def flip_voltage_run(path):
+    """Negate va in a written run, so that its loop reads as positive feedback."""
+    lines = path.read_text().splitlines(keepends=True)
+    rows = [lines[0]]
+    for line in lines[1:]:
+        values = line.split()
+        values[1:3] = [str(-float(value)) for value in values[1:3]]
+        rows.append(" ".join(values) + "\n")
+    path.write_text("".join(rows))
+
+
+def test_post_names_a_loop_it_cannot_judge_and_keeps_the_rest(twopole, tmp_path):
+    sources = {(state, mode): twopole[0] for state in STATES for mode in (1, 0)}
+    fill_folder(tmp_path / "run", "loop1", sources)
+    flip_voltage_run(tmp_path / "run" / "loop1_s1_m0_i1.txt")
+    code, figures, error = post(tmp_path / "run")
+    assert code == 0, error
+    good = margin(twopole[1]["v"].frequency, loop_gain(twopole[1]["v"], twopole[1]["i"])).phase_margin_deg
+    assert figures["pm_deg"] == pytest.approx(good, abs=0.01)
+    assert figures["pm_hold_deg"] == pytest.approx(good, abs=0.01)
+    assert figures["cm_pm_hold_deg"] == pytest.approx(good, abs=0.01)
+    assert "gain_db" in figures and "pm_reset_deg" in figures
+    assert "cm_pm_int_deg" not in figures and "cm_pm_deg" not in figures
+    stdout = subprocess.run(["python3", "benches/loop_post.py"], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")}).stdout
+    assert "not judged, common-mode loop in integration" in stdout
+
+
+@pytest.mark.parametrize("state, figure", [(3, "pm_int_deg"), (2, "cm_pm_reset1_deg")])
+def test_post_loop2_leaves_out_a_worst_it_cannot_form(twopole, tmp_path, state, figure):
+    sources = {(each, mode): twopole[0] for each in STATES for mode in (1, 0)}
+    fill_folder(tmp_path / "run", "loop2", sources)
+    mode = 0 if state == 3 else 1
+    flip_voltage_run(tmp_path / "run" / f"loop2_s{state}_m{mode}_i1.txt")
+    code, figures, error = post(tmp_path / "run")
+    assert code == 0, error
+    assert "pm_deg" not in figures
+    assert figure in figures
+
+
 def test_post_fails_on_a_missing_run(twopole, tmp_path):
     sources = {(state, mode): twopole[0] for state in STATES for mode in (1, 0)}
     fill_folder(tmp_path / "run", "loop1", sources)
@@ -281,25 +341,38 @@ def test_post_fails_without_runs(tmp_path):
     assert "no loop bench" in error
 
 
-def test_benches_join_the_halves_as_the_cell_does():
-    """The loop benches place the OTA as ota_core and ota_cmfb; they must be wired as cells/ota.sch wires them."""
-    netlist = (ROOT / "build" / "cells" / "ota.spice").read_text()
-    body = re.search(r"(?ms)^\.subckt ota (.*?)$(.*?)^\.ends", netlist)
-    ports = body[1].split()
-    instances = [line.split() for line in body[2].splitlines() if line[:1].lower() == "x"]
-    assert sorted(instance[-1] for instance in instances) == ["ota_cmfb", "ota_core"]
-    wiring = {instance[-1]: instance[1:-1] for instance in instances}
-    assert wiring["ota_core"] == ports[:7] + ["ctrl", "vbref"]
-    assert wiring["ota_cmfb"] == ["vdda", "vss", "outp", "outn", "ctrl", "vbref"] + ports[7:]
+def instance_nodes(text, name, cells=("ota", "ota2")):
+    match = re.search(rf"(?m)^{name} (.*) ({'|'.join(cells)})$", text)
+    assert match, name
+    return match[1].split()
 
-    for bench, core, cmfb in (("loop1", "xcore1", "xcmfb1"), ("loop2", "xcore2", "xcmfb2")):
+
+def test_benches_break_the_cell_at_its_sense_pins():
+    """Both OTA cells split their loop at outp/outn (output stage) and senp/senn (CMFB sense), the wrappers join
+    them, and the loop benches join them only through their injection sources."""
+    ports = {}
+    for cell in ("ota", "ota2"):
+        netlist = (ROOT / "build" / "cells" / f"{cell}.spice").read_text()
+        body = re.search(rf"(?ms)^\.subckt {cell} (.*?)$(.*?)^\.ends", netlist)
+        ports[cell] = body[1].split()
+        assert ports[cell][4:8] == ["outp", "outn", "senp", "senn"]
+        core = next(line.split()[1:] for line in body[2].splitlines() if " ota_core" in line)
+        cmfb = next(line.split()[1:] for line in body[2].splitlines() if line.rstrip().endswith(" ota_cmfb"))
+        assert core[4:6] == ["outp", "outn"]
+        assert cmfb[2:4] == ["senp", "senn"]
+        assert not {"senp", "senn"} & set(core)
+        assert not {"outp", "outn"} & set(cmfb)
+    assert ports["ota"] == ports["ota2"]
+
+    for wrapper in ("int1", "int2"):
+        nodes = instance_nodes((ROOT / "cells" / f"{wrapper}.spice").read_text(), "xota")
+        assert nodes[4:6] == nodes[6:8], wrapper
+
+    for bench, name in (("loop1", "xota1"), ("loop2", "xota2")):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-        core_nodes = re.search(rf"(?m)^{core} (.*) ota_core$", deck)[1].split()
-        cmfb_nodes = re.search(rf"(?m)^{cmfb} (.*) ota_cmfb$", deck)[1].split()
-        # core outputs reach the CMFB sense through the injection sources only
-        assert core_nodes[7:] == cmfb_nodes[4:6]
-        assert cmfb_nodes[6:] == ["vrefp", "vrefn", "phi1", "phi1_b", "phi2", "phi2_b"]
-        for output, sense in zip(core_nodes[4:6], cmfb_nodes[2:4]):
+        nodes = instance_nodes(deck, name)
+        for output, sense in zip(nodes[4:6], nodes[6:8]):
+            assert output != sense
             series = re.search(rf"(?m)^vinj\w* (\S+) {output} ", deck)
             assert series, output
             assert re.search(rf"(?m)^vsense\w* {series[1]} {sense} 0$", deck)
