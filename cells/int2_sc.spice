@@ -13,11 +13,12 @@ xcsnab rn lnab cap_cmim w=5.72u l=5.72u
 xcsnba rn lnba cap_cmim w=5.72u l=5.72u
 xcsnbb rn lnbb cap_cmim w=5.72u l=5.72u
 
-* C_I2 = 100 fF a side
-xcip1 sumn outp cap_cmim w=5.72u l=5.72u
-xcip2 sumn outp cap_cmim w=5.72u l=5.72u
-xcin1 sump outn cap_cmim w=5.72u l=5.72u
-xcin2 sump outn cap_cmim w=5.72u l=5.72u
+* C_I2 = 99.1 fF a side, 0.86 % below C_S2/2, which centres the effective a1*a2 of both integrators
+* on 1/2 over the corners (trim bench, a1a2_error_pct)
+xcip1 sumn outp cap_cmim w=5.695u l=5.695u
+xcip2 sumn outp cap_cmim w=5.695u l=5.695u
+xcin1 sump outn cap_cmim w=5.695u l=5.695u
+xcin2 sump outn cap_cmim w=5.695u l=5.695u
 
 * v1 sampling, phi1d
 * Worst 7.6 kohm at mid-rail and slow_cold on 50 fF, 0.4 ns.
