@@ -80,26 +80,27 @@ xrnv rn phi1 vcmi vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=1
 xrns rn phi2_run sump vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * resonator g1, p side (into sumn, samples v2n for the minus sign)
-* C1 = 32 fF as two 16 fF halves that return to vrefp and vrefn in phi2d, C2 = 32 fF, and the shunt at
+* C1 = 32 fF as two 16 fF halves that return to vrefp and vrefn in phi2d, C2 = 24 fF, and the shunt at
 * M. Every unit is 4 fF (1.585 um, which also sets rho against C_S1), nearly twice the smallest MIM.
-xc1pa1 apa mp cap_cmim w=1.585u l=1.585u
-xc1pa2 apa mp cap_cmim w=1.585u l=1.585u
-xc1pa3 apa mp cap_cmim w=1.585u l=1.585u
-xc1pa4 apa mp cap_cmim w=1.585u l=1.585u
-xc1pb1 apb mp cap_cmim w=1.585u l=1.585u
-xc1pb2 apb mp cap_cmim w=1.585u l=1.585u
-xc1pb3 apb mp cap_cmim w=1.585u l=1.585u
-xc1pb4 apb mp cap_cmim w=1.585u l=1.585u
-xc2p1 bp mp cap_cmim w=1.585u l=1.585u
-xc2p2 bp mp cap_cmim w=1.585u l=1.585u
-xc2p3 bp mp cap_cmim w=1.585u l=1.585u
-xc2p4 bp mp cap_cmim w=1.585u l=1.585u
-xc2p5 bp mp cap_cmim w=1.585u l=1.585u
-xc2p6 bp mp cap_cmim w=1.585u l=1.585u
-xc2p7 bp mp cap_cmim w=1.585u l=1.585u
-xc2p8 bp mp cap_cmim w=1.585u l=1.585u
+* M is the top plate of every unit. The bottom-plate parasitics then sit on A, which v2 or the
+* references drive, on B, which is at vcmi in phi1 and on the summing node in phi2, and on the trim
+* nodes, so none of them carries charge past the T-network.
+xc1pa1 mp apa cap_cmim w=1.585u l=1.585u
+xc1pa2 mp apa cap_cmim w=1.585u l=1.585u
+xc1pa3 mp apa cap_cmim w=1.585u l=1.585u
+xc1pa4 mp apa cap_cmim w=1.585u l=1.585u
+xc1pb1 mp apb cap_cmim w=1.585u l=1.585u
+xc1pb2 mp apb cap_cmim w=1.585u l=1.585u
+xc1pb3 mp apb cap_cmim w=1.585u l=1.585u
+xc1pb4 mp apb cap_cmim w=1.585u l=1.585u
+xc2p1 mp bp cap_cmim w=1.585u l=1.585u
+xc2p2 mp bp cap_cmim w=1.585u l=1.585u
+xc2p3 mp bp cap_cmim w=1.585u l=1.585u
+xc2p4 mp bp cap_cmim w=1.585u l=1.585u
+xc2p5 mp bp cap_cmim w=1.585u l=1.585u
+xc2p6 mp bp cap_cmim w=1.585u l=1.585u
 
-* C3 is 19 units, not 20: the switch junctions and wiring at M make up the 80 fF.
+* C3 is sized on the extracted cell, where the wiring at M and the units' fringe add to the branch.
 xc3p1 mp vcmi cap_cmim w=1.585u l=1.585u
 xc3p2 mp vcmi cap_cmim w=1.585u l=1.585u
 xc3p3 mp vcmi cap_cmim w=1.585u l=1.585u
@@ -113,12 +114,6 @@ xc3p10 mp vcmi cap_cmim w=1.585u l=1.585u
 xc3p11 mp vcmi cap_cmim w=1.585u l=1.585u
 xc3p12 mp vcmi cap_cmim w=1.585u l=1.585u
 xc3p13 mp vcmi cap_cmim w=1.585u l=1.585u
-xc3p14 mp vcmi cap_cmim w=1.585u l=1.585u
-xc3p15 mp vcmi cap_cmim w=1.585u l=1.585u
-xc3p16 mp vcmi cap_cmim w=1.585u l=1.585u
-xc3p17 mp vcmi cap_cmim w=1.585u l=1.585u
-xc3p18 mp vcmi cap_cmim w=1.585u l=1.585u
-xc3p19 mp vcmi cap_cmim w=1.585u l=1.585u
 
 * trim, 1, 2 and 4 units; a bit that is off shorts its capacitor to M
 * The bit switches are near minimum and scale with their capacitors. Their junctions and channel at M
@@ -150,22 +145,20 @@ xst2pv t2p trim2 vcmi vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xst2pm t2p trim2_b mp vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * resonator g1, n side (into sump, samples v2p)
-xc1na1 ana mn cap_cmim w=1.585u l=1.585u
-xc1na2 ana mn cap_cmim w=1.585u l=1.585u
-xc1na3 ana mn cap_cmim w=1.585u l=1.585u
-xc1na4 ana mn cap_cmim w=1.585u l=1.585u
-xc1nb1 anb mn cap_cmim w=1.585u l=1.585u
-xc1nb2 anb mn cap_cmim w=1.585u l=1.585u
-xc1nb3 anb mn cap_cmim w=1.585u l=1.585u
-xc1nb4 anb mn cap_cmim w=1.585u l=1.585u
-xc2n1 bn mn cap_cmim w=1.585u l=1.585u
-xc2n2 bn mn cap_cmim w=1.585u l=1.585u
-xc2n3 bn mn cap_cmim w=1.585u l=1.585u
-xc2n4 bn mn cap_cmim w=1.585u l=1.585u
-xc2n5 bn mn cap_cmim w=1.585u l=1.585u
-xc2n6 bn mn cap_cmim w=1.585u l=1.585u
-xc2n7 bn mn cap_cmim w=1.585u l=1.585u
-xc2n8 bn mn cap_cmim w=1.585u l=1.585u
+xc1na1 mn ana cap_cmim w=1.585u l=1.585u
+xc1na2 mn ana cap_cmim w=1.585u l=1.585u
+xc1na3 mn ana cap_cmim w=1.585u l=1.585u
+xc1na4 mn ana cap_cmim w=1.585u l=1.585u
+xc1nb1 mn anb cap_cmim w=1.585u l=1.585u
+xc1nb2 mn anb cap_cmim w=1.585u l=1.585u
+xc1nb3 mn anb cap_cmim w=1.585u l=1.585u
+xc1nb4 mn anb cap_cmim w=1.585u l=1.585u
+xc2n1 mn bn cap_cmim w=1.585u l=1.585u
+xc2n2 mn bn cap_cmim w=1.585u l=1.585u
+xc2n3 mn bn cap_cmim w=1.585u l=1.585u
+xc2n4 mn bn cap_cmim w=1.585u l=1.585u
+xc2n5 mn bn cap_cmim w=1.585u l=1.585u
+xc2n6 mn bn cap_cmim w=1.585u l=1.585u
 xc3n1 mn vcmi cap_cmim w=1.585u l=1.585u
 xc3n2 mn vcmi cap_cmim w=1.585u l=1.585u
 xc3n3 mn vcmi cap_cmim w=1.585u l=1.585u
@@ -179,12 +172,6 @@ xc3n10 mn vcmi cap_cmim w=1.585u l=1.585u
 xc3n11 mn vcmi cap_cmim w=1.585u l=1.585u
 xc3n12 mn vcmi cap_cmim w=1.585u l=1.585u
 xc3n13 mn vcmi cap_cmim w=1.585u l=1.585u
-xc3n14 mn vcmi cap_cmim w=1.585u l=1.585u
-xc3n15 mn vcmi cap_cmim w=1.585u l=1.585u
-xc3n16 mn vcmi cap_cmim w=1.585u l=1.585u
-xc3n17 mn vcmi cap_cmim w=1.585u l=1.585u
-xc3n18 mn vcmi cap_cmim w=1.585u l=1.585u
-xc3n19 mn vcmi cap_cmim w=1.585u l=1.585u
 xct0n1 mn t0n cap_cmim w=1.585u l=1.585u
 xct1n1 mn t1n cap_cmim w=1.585u l=1.585u
 xct1n2 mn t1n cap_cmim w=1.585u l=1.585u
@@ -215,24 +202,4 @@ xrstn sumn reset vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 xrston outp reset outn vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrstop outp reset_b outn vdda sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* estimated wire loads
-xwsp sump vss cparasitic c=6f
-xwsn sumn vss cparasitic c=6f
-xwop outp vss cparasitic c=10f
-xwon outn vss cparasitic c=10f
-xwrp rp vss cparasitic c=4f
-xwrn rn vss cparasitic c=4f
-xwlpa lpa vss cparasitic c=3f
-xwlpb lpb vss cparasitic c=3f
-xwlna lna vss cparasitic c=3f
-xwlnb lnb vss cparasitic c=3f
-xwapa apa vss cparasitic c=1f
-xwapb apb vss cparasitic c=1f
-xwana ana vss cparasitic c=1f
-xwanb anb vss cparasitic c=1f
-xwbp bp vss cparasitic c=1.5f
-xwbn bn vss cparasitic c=1.5f
-* M carries the array's inner wiring to C3 and to three trim switches
-xwmp mp vss cparasitic c=2f
-xwmn mn vss cparasitic c=2f
 .ends int1_sc
