@@ -31,7 +31,7 @@ $(VENV)/done: requirements.txt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # xschem leaf cells
-netlists: build/cells/ota.spice
+netlists: build/cells/ota.spice build/cells/ota2.spice
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	mkdir -p build/cells build/xschem-home/.xschem
@@ -41,14 +41,38 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	! grep -n 'IS MISSING' $@
 
 # the OTA's two halves are schematics of their own
-build/cells/ota.spice: cells/ota_core.sch cells/ota_core.sym cells/ota_cmfb.sch cells/ota_cmfb.sym
+build/cells/ota.spice build/cells/ota2.spice: cells/ota_core.sch cells/ota_core.sym cells/ota_cmfb.sch cells/ota_cmfb.sym
+
+# Magic layout of the first integrator's network, drawn by its Tcl script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout_png
+layout: build/layout/int1_sc.gds
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && LAYOUT_GDS=$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	! grep -n 'Error' build/layout/$*.log
+	test -s $@
+
+# picture of the layout for doc/design.md
+layout_png: build/layout/int1_sc.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/layout-int1_sc.png
+
+# the drawn first integrator's charge meter at every trim code and corner, extracted and schematic
+.PHONY: int1_rho
+int1_rho: CONFIG := signoff/int1.toml
+int1_rho: layout
+	$(call record,int1_rho,int1_rho --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --at all_codes=1 -j 2)
+	$(call record,int1_rho_schematic,int1_rho --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --at all_codes=1 --schematic -j 2)
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-# CI's test command: unit tests, then the whole sign-off
-ci: test
+# CI's test command: unit tests and the layout, then the whole sign-off of each configuration
+ci: test layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/int1.toml -j $(JOBS)
 
 # main job: the whole modulator converting a -6 dBFS tone at typical
 tone: netlists
@@ -69,15 +93,33 @@ switches:
 
 # OTA alone: open loop, swing, CMFB loop, current, and start-up from a supply ramp at both temperature ends
 ota_ac: netlists
-	$(call record,ota_ac,ota_ac --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
-	$(call record,ota_ac_temperatures,ota_ac --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --at temp=-40$(COMMA)85 -j 2)
+	$(call record,ota_ac,ota_ac ota_start --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
+	$(call record,ota_ac_temperatures,ota_ac ota_start --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --at temp=-40$(COMMA)85 -j 2)
 
 # second integrator settling at slow_cold
 settle2: netlists
 	$(call record,settle2,settle2 --corner slow_cold)
 
+# charge transfers at every code and the int2 transfer: nominal at the three corners, then eight seeds at typical
+.PHONY: trim
+trim: netlists
+	$(call record,charge,charge --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
+	$(call record,trim,trim --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --samples 0 -j 2)
+	$(call record,trim_seeds,trim --corner typical --samples 8 -j 2)
+
 clean:
-	rm -rf build/cells build/signoff
+	rm -rf build/cells build/signoff build/layout
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSED_CORNERS := ss_1v08_hot,ff_1v32_cold,ff_1v08_hot,sf_1v08_cold,fs_1v08_cold,ss_bcs_passives,ff_wcs_passives
+CROSSED_BENCHES := loop1 loop2 settle1 settle2 comparator clkgen ctrl bias vcmgen
+
+.PHONY: crossed
+crossed: netlists
+	mkdir -p runs build
+	echo "# made by make crossed: $(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS)" > build/crossed.txt
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(JOBS) >> build/crossed.txt 2>&1; \
+	  status=$$?; echo "# exit status $$status" >> build/crossed.txt; mv build/crossed.txt runs/crossed.txt; cat runs/crossed.txt; exit $$status
 
 # block characterisation
 .PHONY: comparator comparator_mismatch clkgen ctrl bias vcmgen

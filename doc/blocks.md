@@ -1,8 +1,9 @@
 # Blocks and their ports
 
-Each leaf is one file in cells/. The OTA is an xschem schematic that `make netlists` turns into
-build/cells/ota.spice, and every other leaf is a hand-written SPICE subcircuit. The wrappers int1 and int2
-join an OTA to its switched-capacitor network, and snotrim is the top.
+Each leaf is one file in cells/. The two OTA sizings are xschem schematics that `make netlists` turns
+into build/cells/ota.spice and build/cells/ota2.spice, and every other leaf is a hand-written SPICE
+subcircuit. The wrappers int1 and int2 join an OTA to its switched-capacitor network (ota in int1, ota2 in
+int2), and snotrim is the top.
 
 ## Conventions
 
@@ -19,11 +20,14 @@ The OTA's inputs sit at vcmi (about 0.3·vdda) and its outputs at vcm = (vrefp +
 is non-inverting from inp to outp, so each integrating capacitor runs from outp to the summing node on inn
 (sumn) and from outn to sump. A branch that samples a p-side voltage therefore delivers its charge to sumn.
 
+An OTA's outp and outn are the drains of its output stage and senp and senn the inputs of its CMFB. The
+wrappers join outp to senp and outn to senn, and the loop benches break the loop between them.
+
 ## Ports
 
 | Cell | Ports, in order |
 |---|---|
-| ota | vdda vss inp inn outp outn ibias vrefp vrefn phi1 phi1_b phi2 phi2_b |
+| ota, ota2 | vdda vss inp inn outp outn senp senn ibias vrefp vrefn phi1 phi1_b phi2 phi2_b reset |
 | int1_sc | vdda vddd vss inp inn sump sumn outp outn v2p v2n vrefp vrefn vcmi phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0 |
 | int2_sc | vdda vddd vss v1p v1n sump sumn outp outn vrefp vrefn vcmi phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset |
 | int1 | vdda vddd vss inp inn outp outn v2p v2n vrefp vrefn vcmi ibias phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0 |

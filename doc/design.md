@@ -46,16 +46,17 @@ second's near 390 Ω, both under the 400 Ω that the settling budget assumes.
 
 ### Resonator and trim
 
-ρ·C_S1 is only 6.5 fF, so each side uses a T-network: plate A (C1 = 32 fF) and plate B (C2 = 32 fF) meet at
+ρ·C_S1 is only 6.5 fF, so each side uses a T-network: plate A (C1 = 32 fF) and plate B (C2 = 24 fF) meet at
 node M, which has a shunt C3 to vcmi and three trim capacitors of 4, 8 and 16 fF. Then
 
     C_R = C1·C2 / (C1 + C2 + C3 + C_M + 4·k fF)
 
 where k is the trim code and C_M the wiring and switch junctions at M. Every capacitor is built from 4 fF
-units (1.585 µm square, nearly twice the kit's smallest MIM). C3 has 19 units instead of 20, because the
-junctions and wiring at M supply about the last 4 fF. Each trim bit connects its capacitor from M to vcmi, or
-shorts it to M when off, and the bit switches scale with their capacitors so that each bit's parasitic share
-is the same. The design value falls between codes 3 and 4.
+units (1.585 µm square, nearly twice the kit's smallest MIM), and M is the top plate of every one. C2 and C3
+(13 units) are sized on the drawn cell, whose wiring at M and unit fringe the schematic lacks (see Layout).
+Each trim bit connects its capacitor from M to vcmi, or shorts it to M when off, and the bit switches scale
+with their capacitors so that each bit's parasitic share is the same. The design value falls midway between
+codes 3 and 4 on the drawn cell.
 
 Per cycle, plate A samples v2 from the opposite side (for the minus sign) in φ1d and returns to the reference
 pair in φ2d, plate B sits at vcmi in φ1 and on the summing node in φ2, and M is reset to vcmi in φ1. Like
@@ -78,18 +79,67 @@ C_I holds vcm − vcmi. The summing switches are driven by phi2_run = ¬(φ2_b �
 reset. Without that gate the OTA's virtual ground took the sampled charge into C_I past the reset switches,
 and the integrators integrated while they were meant to be held.
 
+Each OTA also shorts its own first-stage outputs in reset. Between tied summing nodes and shorted outputs the
+OTA runs open loop, and without that short its offset drove the output stage's current through the output
+short and left v1 at up to 0.4 V under mismatch. With it, what C_I keeps is the output stage's mismatch
+current times the output short's resistance. The reset bench reads v1 and v2 as reset ends at eight mismatch
+seeds (row reset_residual, at most 20 mV). It reads up to 31 mV with the output shorts as they are and
+7.0 mV with the output shorts of int1_sc and int2_sc four times wider, which is not done yet
+(doc/failures/reset-open-loop-offset.md).
+
 ## OTA
 
-Both integrators use the same cell (cells/ota.sch): a two-stage Miller OTA with a PMOS input pair at vcmi,
-cascoded NMOS loads, a class-A NMOS output stage and a 75 fF Miller capacitor with a 2.6 kΩ nulling resistor.
-It draws about 0.9 mA from vdda at every corner (runs/ota_ac.txt, schematic). The CMFB is switched-capacitor. In φ2 four small capacitors are charged between
-vrefp or vrefn and a bias voltage, and in φ1 they are put between the outputs and the control node beside
-the sense capacitors, so the outputs settle at the midpoint of the pair. The CMFB steers 50 µA of a 60 µA source at the
-loads' reference, against a 40 µA replica; that gain keeps the tail's current loss at 1.08 V from moving the
-output common mode, and a 941 fF capacitor on the CMFB node divides it back down so that the continuous
-common-mode loop is no faster than the integrators' reset margins allow (doc/failures/cmfb-replica-hot.md). Long keeper PMOS chains give the CMFB node a DC path, so the operating point is defined
-before the clock starts. The xschem symbols pass no junction areas, and the kit's model then computes them
-from the width, which is what we want on a schematic.
+The two integrators use two sizings of one schematic. cells/ota.sch (first integrator) and cells/ota2.sch
+(second) each place the core, cells/ota_core.sch, and the CMFB, cells/ota_cmfb.sch, and the core takes four
+parameters.
+
+| Parameter | ota | ota2 |
+|---|---|---|
+| Miller capacitors, cmw square | 8 µm, 97 fF | 7.5 µm, 86 fF |
+| Input pair, w1 by l1 | 10 µm by 0.4 µm | 15 µm by 0.3 µm |
+| Tail, nt fingers of 5 µA | 12, 60 µA | 16, 80 µA |
+
+Both are two-stage Miller OTAs with a PMOS input pair at vcmi, cascoded NMOS loads, a class-A NMOS output
+stage of 360 µA a side and 2.6 kΩ nulling resistors, with the currents given at 10 µA of bias. Every current
+is mirrored from the bias cell's sink, which gives 6.2 µA at slow_cold and −40 °C and 16.3 µA at fast_hot and
+85 °C, so each OTA draws IDD_RANGE (runs/ota_ac.txt and runs/ota_ac_temperatures.txt, schematic).
+
+The first integrator's hold loop sets ota's Miller capacitors, because its feedback factor is near 1 and it
+drives the second integrator's 200 fF sampling capacitors. The fast corner at −40 °C is its worst case: the
+input pair's gm follows the bias current almost in proportion and the output stage's more slowly, so the
+crossover comes closest to the second pole there. The longer input pair gives ota about 1 dB more gain. The
+second integrator's phase-2 loop has a feedback factor of 0.3, so ota2 has more tail current and a wider
+input pair for the speed, and its 0.2 V step settles to 0.23 % at slow_cold (runs/settle2.txt). The wider
+pair also keeps its tail out of the triode region at 1.08 V, which would otherwise move its output common
+mode by 20 mV at slow_cold and 85 °C. doc/failures/loop-margin-bias-cell.md lists the sizes that were tried.
+
+| Loop bench, bias from the bias cell | Worst over the corners at −40 °C, 27 °C and 85 °C |
+|---|---|
+| loop1, integration loop | 74.9° (fast_hot, −40 °C) |
+| loop1, hold loop | 65.0° (fast_hot, −40 °C) |
+| loop1, DC gain | 65.1 dB (slow_cold, 85 °C) |
+| loop2, worst of integration, hold and reset loops | 66.3° (hold, fast_hot, −40 °C) |
+
+The cell brings the break between its output stage and its CMFB out as pins. outp and outn are the
+output-stage drains and senp and senn the CMFB's sense inputs. The wrappers join them, and loop1 and loop2
+break the loop there with the whole cell in place, so the same benches run on the extracted cell. In reset a
+4 µm NMOS shorts the first stage's outputs (see Reset).
+
+The CMFB is switched-capacitor. In φ2 four small capacitors are charged between vrefp or vrefn and a bias
+voltage, and in φ1 they are put between the outputs and the control node beside the sense capacitors, so
+the outputs settle at the midpoint of the pair. The CMFB steers 50 µA of a 60 µA source at the loads'
+reference, against a 40 µA replica. That gain keeps the tail's current loss at 1.08 V from moving the output
+common mode, and a 941 fF capacitor on the CMFB node divides it back down so that the continuous
+common-mode loop is no faster than the integrators' reset margins allow (doc/failures/cmfb-replica-hot.md).
+Long keeper PMOS chains give the CMFB node a DC path, so the operating point is defined before the clock
+starts. The xschem symbols pass no junction areas, and the kit's model then computes them from the width,
+which is what we want on a schematic.
+
+The loop benches freeze the switched capacitors in one phase, so their common-mode loops are only a guide.
+At slow_cold and 85 °C loop1's reads −38° in the integration state and 4° in the hold state. The clocked
+circuit is judged instead: the cmkick bench steps both integrators' output common modes by about 0.1 V
+while they run, and both are back within 5 mV of their earlier values after at most one cycle at slow_cold,
+−40 °C and 85 °C (row cmfb_kick_recovery).
 
 ## Quantizer and logic
 
@@ -105,8 +155,102 @@ bias is a constant-gm reference with a K = 4 degenerated side, an rppd resistor 
 start-up branch, giving 20 µA and two 10 µA sinks for the OTAs. vcmgen is an rppd divider of ten equal units
 on vdda (three below the tap) with 3.8 pF of MIM decoupling.
 
+## Layout
+
+int1_sc is drawn by layout/int1_sc.tcl, a Magic script that places the kit's device generators and paints
+straight wires. `make layout` writes build/layout/int1_sc.gds in about two seconds, and the script always
+writes the same bytes. The cell is two halves, the p path on the left and its mirror image on the right, so
+every net of one side, M included, is wired exactly like its twin. From the bottom up each half holds the
+array of 4 fF units, the M2 track band S3, the trim switch row, its gate tracks G3, the band S2, the lower
+switch row (the other resonator switches), the gate tracks G2, the band S1, the upper switch row (input,
+DAC, summing and reset switches), the gate tracks G1 and the array of 62.5 fF units. The outputs' reset
+switches and the pins sumn, sump, outp and outn sit above the big array, where the OTA goes. The other pins
+are on M2 at the outer edges, the n side's own pins (inn, gn*, v2p) on the right. doc/layout-int1_sc.png
+shows the cell (`make layout_png`).
+
+The big array has four columns and five rows a side inside a ring of dummies on vss. C_S1 fills the middle
+row (lpb, lpa, lpa, lpb from the seam) and C_I1 the two rows above and below it, so both share one centroid.
+The top plates of each row are joined on TopMetal1 and leave through the gap above the row, to a TopMetal1
+spine outside the ring for sumn and down to S1 for rp. The C_I1 bottom plates join on an M4 strip under
+each row that runs to the outp spine, and each C_S1 bottom plate drops to S1 on an M3 line of its own.
+
+The small array has four columns a side and, with C3 at 13 units, eleven rows inside a ring of dummies. M is
+the top plate of every unit, so plates A and B and the trim nodes are all bottom plates on Metal5. Each row
+joins its top plates on TopMetal1 and takes them to a Metal5 spine outside the outer column, whose dummies
+belong to their rows and sit on M. The bottom plates of a row go down to an M4 strip of their own net under
+the row, and each strip runs out past the spine to an M3 line of that net up to S2. The two C2 rows sit in
+the middle of the common-centroid rows and the two C1 rows outside them, with C3 rows in between, so no A
+plate lies beside a B plate. A capacitance between the plates would move charge past the T-network exactly
+like C_R. C3's 13 units and seven dummies on M fill the five C3 rows in common centroid. A change of C3 is
+one number in the script (c3_units), and the rows follow it. The two halves of the small array stand
+4.8 µm apart at the seam, which keeps the M of one side from coupling much to the other's.
+
+The trim units fill the two rows at the top of the small array, right under the trim switch row, t2 in the
+lower row and t1, t0 and one dummy on M in the upper one. A trim node's wiring loads M only while its bit
+is off, so every femtofarad of it that does not scale with the bit makes the steps uneven, and a coupling
+between two trim nodes loads M only while their bits differ. Each trim node therefore drops 12 µm to 18 µm
+on one M3 line to S3, between two M3 lines on M, and an M5 line on M runs between the two trim rows. The M3
+lines stand 0.9 µm off the t1 drop, 1 µm off the t2 drop and 1.8 µm off the t0 drop, so that each trim unit
+gains about the same from them against what it loses to its switches.
+
+In the switch rows each device's sources and drains go down on M1 to their track in the band below and its
+gate goes up to its track above, and multi-finger devices join their fingers on those tracks. Every run of
+PMOS shares one well with its tie. Supplies, references, vcmi and the clocks run on to the seam, and M3
+jumpers at the outer edge join the copies of a net in two bands. cells/int1.spice keeps 2 fF on each summing
+node and 4 fF on each output for the wires to the OTA.
+
+| Check (signoff/int1.toml, extracted layout) | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS against cells/int1_sc.spice | match |
+| Area | 25,439 µm² (114 µm × 223 µm) |
+| Wiring on sumn | 74 fF, of it 37 fF to vss, 12.7 fF to outp (6.9 fF the units' own edge fringe) and 9.3 fF to rp |
+| Wiring on M | 45 fF, of it 15 fF to vss, 10 fF to vcmi, 8.5 fF to the trim nodes, 4.8 fF to bp, 4.6 fF to apa and apb, and 0.57 fF to the other side's M |
+| Wiring on t0p, t1p, t2p | 4.3 fF, 4.6 fF, 7.0 fF, of it 2.2 fF, 2.5 fF and 3.8 fF to M |
+| Between two trim nodes | 0.19 fF at most (t2p to t0p and to t1p) |
+| Plate B to plate A | 0.30 fF (bp to apa and apb) |
+
+The charge bench of the drawn cell (benches/int1_rho.sp) is a charge meter of the drawn network alone. It
+holds both summing nodes through 50 Ω, because the OTA is not drawn yet, and compares the charge of the
+resonator branch with the DAC branch's. Its meters integrate each summing node's current inside the
+simulation and start from zero, and v2 steps only in φ1 of a transfer that is not measured. On ideal
+stand-ins of known rho (tests/test_rho_bench.py) it reads within 0.1 %. CI runs codes 0, 3, 4 and 7 at
+each corner. `make int1_rho` runs every code at the three corners, extracted and on the schematic, into
+runs/int1_rho.txt and runs/int1_rho_schematic.txt, and the table comes from there.
+
+| int1_rho, rho | typical | slow_cold | fast_hot | typical, schematic | slow_cold, schematic | fast_hot, schematic |
+|---|---|---|---|---|---|---|
+| code 0 | 0.02815 | 0.02802 | 0.02834 | 0.02735 | 0.02741 | 0.02733 |
+| code 1 | 0.02745 | 0.02731 | 0.02766 | 0.02651 | 0.02656 | 0.02651 |
+| code 2 | 0.02682 | 0.02666 | 0.02705 | 0.02572 | 0.02575 | 0.02573 |
+| code 3 | 0.02619 | 0.02602 | 0.02643 | 0.02498 | 0.02500 | 0.02500 |
+| code 4 | 0.02562 | 0.02543 | 0.02588 | 0.02426 | 0.02427 | 0.02430 |
+| code 5 | 0.02510 | 0.02490 | 0.02537 | 0.02360 | 0.02360 | 0.02365 |
+| code 6 | 0.02457 | 0.02436 | 0.02486 | 0.02297 | 0.02296 | 0.02302 |
+| code 7 | 0.02409 | 0.02387 | 0.02439 | 0.02238 | 0.02236 | 0.02244 |
+| step from code 3 to 4 | 2.22 % | 2.27 % | 2.16 % | 2.76 % | 2.80 % | 2.73 % |
+| design 0.02592 at code | 3.47 | 3.17 | 3.92 | 1.74 | 1.79 | 1.76 |
+| rho_trim_reach | 55.0 % | 50.7 % | 61.3 % | 28.7 % | 29.5 % | 28.8 % |
+
+Steps are in percent of the design rho, and "at code" is where the design value falls, 3.47 meaning 47 % of
+the way from code 3 to code 4. On the drawn cell the design value lies midway between codes 3 and 4 at
+typical and stays between them at both corners, so row rho_trim_reach (ours, at least 14.3 % and at most
+85.7 %, a code to spare at each end) holds everywhere. The steps at typical are 2.69 %, 2.43 %, 2.43 %,
+2.22 %, 2.01 %, 2.02 % and 1.84 % from code 0 up. They fall along the codes because every code adds to the
+sum on M. Beyond that fall, the steps out of codes 0 and 2 run about 5 % high and those out of codes 4 and 6
+about 5 % low, because t2p couples 0.19 fF to each of the other trim nodes.
+
+With M on the top plate of every unit, C1 and C2 no longer couple 7 fF each to M, but each of their units
+still couples 0.6 fF to 0.8 fF to M beyond its MIM, where the TopMetal1 strip of M crosses the unit's
+Metal5 margin, and M carries about 25 fF of wiring to vss and vcmi. With C2 at 8 units the design value
+then sat at a step of only 1.75 % (doc/failures/resonator-step-small.md), so C2 has 6 units, and C3 was
+sized on this bench to 13. A C3 unit moves the design value by about 1.5 codes, because it also turns a
+dummy on M into a plate on vcmi, so no count of whole units comes closer to midway. The schematic has
+neither the wiring nor the fringe and puts the design value between codes 1 and 2 with steps near 2.8 %.
+That is expected, and only the drawn cell counts once it is drawn. The planted fault
+tests/faults/trim_drop_column.patch puts the t0 drop in the t1 drop's column, and LVS catches it.
 ## What is not built yet
 
 The Python model of errors and noise, the production trim search, ctrl's SystemVerilog source with its
-testbench and flow, and the layout of the first integrator are still to come. signoff/pending lists each of
+testbench and flow, and the OTA's layout are still to come. signoff/pending lists each of
 them, and every row that is not met yet with its best figure.
