@@ -199,7 +199,9 @@ xst2nm t2n trim2_b mn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 * reset: summing nodes to vcmi, outputs shorted, so the CMFB holds vcm and C_I keeps vcm - vcmi
 xrstp sump reset vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrstn sumn reset vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrston outp reset outn vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrstop outp reset_b outn vdda sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* C_I keeps the output stage's mismatch current times the output short's resistance, so the
+* output short is wide
+xrston outp reset outn vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrstop outp reset_b outn vdda sg13_lv_pmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 .ends int1_sc

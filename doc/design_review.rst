@@ -127,3 +127,89 @@ Second review
        and C_I keeps vcm - vcmi. The summing switches stay open in reset, so no sampled charge reaches
        C_I while the integrators are held.
      - Rows ota2_phase_margin (reset loop), cmfb_startup and dc_mean_error.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed from its netlists and waveforms, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - loop1, loop2 and ota_ac biased the OTAs with an ideal 10 µA, while the bias cell gives 6.2 µA
+       to 16.3 µA over the corners and temperatures.
+     - serious
+     - The loop benches and ota_ac take the OTAs' current from the bias cell.
+     - Rows ota_dc_gain, ota_phase_margin and ota2_phase_margin at every corner, and row
+       ota_phase_margin_fast_ends at −40 °C and 85 °C. make ota_ac records both temperature ends.
+   * - 16
+     - The phase margin left no room for extraction (62° in the φ2 loop and 55° in the hold loop at
+       the fast corner).
+     - serious
+     - ota recompensated with the bias cell in place (8 µm Miller capacitors, 0.4 µm input pair), and
+       ota2 as a second sizing for the second integrator. The drawn OTA keeps xp and xn short.
+     - Rows ota_phase_margin, ota_hold_margin and ota_phase_margin_fast_ends, simulated on the
+       extracted ota and int1_sc.
+   * - 17
+     - The effective a1·a2 was about 1 % low, so the search would keep code 3, which fails the g1 row.
+     - serious
+     - C_I2 scaled so that the effective a1·a2 is 1/2 at typical. The trim bench prints a1, a2 and
+       the effective a1·a2 beside ρ at every code.
+     - Row a1a2_effective (pending: the corners spread a1 by more than 0.6 %) and the trim bench at
+       every corner and seed.
+   * - 18
+     - Reset left v1 up to 0.31 V from zero under mismatch.
+     - serious
+     - Each OTA shorts its first-stage outputs in reset, and the output shorts of both integrators
+       are wider, so that the output stage's mismatch current leaves little across them.
+     - Row reset_residual, v1 and v2 as reset ends over 8 seeds at typical, and row trim_spread at
+       every seed.
+   * - 19
+     - The charge bench cost 19 to 26 CPU-minutes a run, and the whole CI did not fit a smaller
+       machine.
+     - serious
+     - One transient for all eight codes with the DAC branch measured once, and the planted faults
+       aimed at runs of a few minutes.
+     - The trim bench prints its CPU time. The recorded CI run (runs/ci.txt) gives its wall time,
+       fault-stage time and CPU-minutes.
+   * - 20
+     - The loop benches placed the OTA's halves themselves and could not break a drawn, flat OTA.
+     - medium
+     - The OTA brings its output-stage and CMFB-sense nodes out as pins (outp, outn, senp, senn),
+       which the wrapper joins, and loop1 and loop2 break the loop there.
+     - loop1 on the extracted ota (rows ota_phase_margin and ota_hold_margin).
+   * - 21
+     - int1_sc carried standard-cell gates into the drawn core.
+     - medium
+     - The DAC select, trim decode and reset gating moved to int1_drive, a schematic of their own.
+     - LVS of the drawn int1_sc in signoff/int1.toml, and rows tone_sndr_typical and
+       dc_mean_error.
+   * - 22
+     - Node M of the drawn T-network carries more capacitance than the schematic's estimate.
+     - medium
+     - M is the top plate of every resonator unit, wired alike on both sides, and C3 was sized again
+       from the extracted charge meter, so that the design ρ lies between codes 3 and 4.
+     - Row rho_trim_reach in signoff/int1.toml (extracted int1_sc), and the trim bench on the
+       extracted int1_sc.
+   * - 23
+     - Static common-mode margins misread the switched-capacitor CMFB, and loop_post stopped when
+       the static common-mode loop was not negative feedback.
+     - medium
+     - loop_post prints every loop that it can judge and names the one that it cannot, and the
+       common-mode loop is judged in the clocked circuit.
+     - Row cmfb_kick_recovery (0.1 V kick on both integrators' outputs at slow_cold, −40 °C and
+       85 °C), row cmfb_startup and tests/test_loopgain.py.
+   * - 24
+     - The documents gave the OTA's current with the ideal bias, and the pending list in the CI
+       record was older than the run.
+     - minor
+     - doc/design.md gives the current over the bias cell's range, and runs/ci.txt prints the
+       pending list of the run that it records.
+     - The CI record of a fresh clone.

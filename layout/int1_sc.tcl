@@ -94,8 +94,8 @@ foreach {name model width length fingers row drain gate source} $devices {
         botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
 }
 set reset_devices {
-    rston  sg13_lv_nmos  2  0.3  1  -2.0  outp  reset    outn
-    rstop  sg13_lv_pmos  4  0.3  2   1.6  outp  reset_b  outn
+    rston  sg13_lv_nmos  8   0.3  4  -3.0   outp  reset    outn
+    rstop  sg13_lv_pmos  16  0.3  8   3.65  outp  reset_b  outn
 }
 foreach {name model width length fingers x drain gate source} $reset_devices {
     set finger_count($name) $fingers
@@ -472,9 +472,9 @@ foreach {name model width length fingers x drain gate source} $reset_devices {
     place $cell($name) $x $row_y(top)
     wire_device $name $x $row_y(top) st gt $drain $gate $source
 }
-tie ptap -3.0 $row_y(top) st
-tie ntap 3.1 $row_y(top) st
-rect nwell 0.2 [expr {$row_y(top) + [dict get $terminals(rstop) bottom]}] 3.6 \
+tie ptap -5.0 $row_y(top) st
+tie ntap 7.2 $row_y(top) st
+rect nwell 0.2 [expr {$row_y(top) + [dict get $terminals(rstop) bottom]}] 7.7 \
     [expr {$row_y(top) + [dict get $terminals(rstop) top]}]
 foreach side {1 -1} name {outp outn} {
     set x [expr {$side * -1.8}]

@@ -82,10 +82,30 @@ and the integrators integrated while they were meant to be held.
 Each OTA also shorts its own first-stage outputs in reset. Between tied summing nodes and shorted outputs the
 OTA runs open loop, and without that short its offset drove the output stage's current through the output
 short and left v1 at up to 0.4 V under mismatch. With it, what C_I keeps is the output stage's mismatch
-current times the output short's resistance. The reset bench reads v1 and v2 as reset ends at eight mismatch
-seeds (row reset_residual, at most 20 mV). It reads up to 31 mV with the output shorts as they are and
-7.0 mV with the output shorts of int1_sc and int2_sc four times wider, which is not done yet
-(doc/failures/reset-open-loop-offset.md).
+current times the output short's resistance. That is why the output shorts of int1_sc and int2_sc are wide,
+an 8 µm NMOS and a 16 µm PMOS at L = 0.3 µm (four and eight fingers in the drawn int1_sc). With 2 µm and
+4 µm they left up to 31 mV (doc/failures/reset-open-loop-offset.md).
+
+The reset bench reads v1 and v2 as reset ends, where the outputs are still shorted, at eight mismatch seeds
+(row reset_residual, at most 20 mV). It also prints both at the end of the first phase 1, where each OTA's
+own offset has joined in. The figures below are from
+`signoff sim signoff/snotrim.toml reset --corner typical --samples 8 -j 2` on the schematic.
+
+| Seed | v1 as reset ends | v2 as reset ends | v1 after phase 1 | v2 after phase 1 |
+|---|---|---|---|---|
+| 1 | 4.19 mV | 1.82 mV | 8.60 mV | −1.30 mV |
+| 2 | −0.40 mV | −1.78 mV | 2.74 mV | 2.49 mV |
+| 3 | 0.21 mV | 4.44 mV | −1.38 mV | 4.58 mV |
+| 4 | −1.61 mV | −1.34 mV | −1.24 mV | 0.58 mV |
+| 5 | 0.39 mV | 7.05 mV | 1.96 mV | 20.06 mV |
+| 6 | 1.77 mV | −0.74 mV | −2.62 mV | 0.17 mV |
+| 7 | −0.55 mV | −0.04 mV | 3.61 mV | −0.46 mV |
+| 8 | −1.12 mV | −1.66 mV | −8.39 mV | −4.82 mV |
+
+The wide shorts add junction capacitance at the outputs. At fast_hot and −40 °C on the schematic, loop1's
+integration loop went from 74.9° to 74.1° and its hold loop from 65.0° to 64.3°, and loop2's worst loop
+from 66.3° to 65.5°. The drawn fingers share their drains, so the extracted outputs carry less junction
+than the schematic gives them.
 
 ## OTA
 
