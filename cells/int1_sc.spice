@@ -62,7 +62,6 @@ xtinbp inn phi1d_b lnb vdda sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u
 
 * DAC plates, phi2d
 * PMOS to vrefp (0.85 V) and NMOS to vrefn (0.35 V) both see 0.7 V of drive or more at slow_cold.
-* At most 330 ohm each on a 125 fF half, so the branch stays near 310 ohm with the summing switch.
 xdpah lpa gpah_b vrefp vdda sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xdpal lpa gpal vrefn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xdpbh lpb gpbh_b vrefp vdda sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
@@ -73,11 +72,13 @@ xdnbh lnb gnbh_b vrefp vdda sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.6
 xdnbl lnb gnbl vrefn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * summing-side plates
-* The vcmi switch opens on phi1 before the input switch (bottom-plate sampling). 150 ohm on 250 fF.
+* The vcmi switch opens on phi1 before the input switch (bottom-plate sampling). The summing switches
+* are narrow because part of their charge lands on the summing node by DAC level as they open, which
+* made a1 follow vddd (doc/failures/a1-corner-spread.md).
 xrpv rp phi1 vcmi vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrps rp phi2_run sumn vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xrps rp phi2_run sumn vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrnv rn phi1 vcmi vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrns rn phi2_run sump vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xrns rn phi2_run sump vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * resonator g1, p side (into sumn, samples v2n for the minus sign)
 * C1 = 32 fF as two 16 fF halves that return to vrefp and vrefn in phi2d, C2 = 24 fF, and the shunt at

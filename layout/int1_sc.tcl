@@ -31,7 +31,7 @@ set devices {
     tipan  sg13_lv_nmos  4    0.3  1 upper inp   phi1d     lpa
     tipbn  sg13_lv_nmos  4    0.3  1 upper inp   phi1d     lpb
     rpv    sg13_lv_nmos  8    0.13 2 upper rp    phi1      vcmi
-    rps    sg13_lv_nmos  24   0.13 4 upper rp    phi2_run  sumn
+    rps    sg13_lv_nmos  8    0.13 2 upper rp    phi2_run  sumn
     rstn   sg13_lv_nmos  2    0.13 1 upper sumn  reset     vcmi
     st1pv  sg13_lv_nmos  0.3  0.13 1 trim  t1p   trim1     vcmi
     st1pm  sg13_lv_nmos  0.3  0.13 1 trim  t1p   trim1_b   mp
