@@ -3,7 +3,7 @@
 .include cells/int1.spice
 * 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point
 .option method=gear reltol=5e-4 vntol=1e-7 abstol=1e-12 rshunt=1e10
-.param fclk=70.4meg period={1/fclk} vcm=0.6 vtest=0.5 vrefp=0.85 vrefn=0.35 first_cycle=2
+.param fclk=70.4meg period={1/fclk} vcm=0.6 vtest=0.5 vrefp=0.85 vrefn=0.35 first_cycle=3 step_at=0.15
 .csparam stop_time={(first_cycle+36.5)*period}
 
 vdda vdda 0 {vdd}
@@ -35,10 +35,15 @@ vrst rst_src 0 pwl(0 {vddd} {0.2*period} {vddd} {0.2*period+100p} 0)
 rrst rst_src reset 50
 
 * v2 at -V through cycle 1, whose transfer is left out while the integrator settles from reset, then
-* +V, +V, -V, -V for each code, changed in phi2. The first transfer of each sign follows the other
-* sign, so it shows any memory of the T-network.
-vv2p v2p_src 0 pulse({vcm-vtest/2} {vcm+vtest/2} {(first_cycle-0.25)*period} 100p 100p {2*period-100p} {4*period} 8)
-vv2n v2n_src 0 pulse({vcm+vtest/2} {vcm-vtest/2} {(first_cycle-0.25)*period} 100p 100p {2*period-100p} {4*period} 8)
+* +V, +V, -V, -V for each code. The first transfer of each sign follows the other sign, so it shows
+* any memory of the T-network.
+* v2 steps early in phi1, while B and M are held at vcmi, but its drawn wiring still couples into the
+* summing nodes. Code 0 gets a third +V transfer (vv2p_early, vv2n_early), whose difference from the
+* second gives that coupling, and the analysis takes it out of every transfer that ends with a step.
+vv2p v2p_train 0 pulse({vcm-vtest/2} {vcm+vtest/2} {(first_cycle+step_at)*period} 100p 100p {2*period-100p} {4*period} 8)
+vv2n v2n_train 0 pulse({vcm+vtest/2} {vcm-vtest/2} {(first_cycle+step_at)*period} 100p 100p {2*period-100p} {4*period} 8)
+vv2p_early v2p_src v2p_train pulse(0 {vtest} {(first_cycle-1+step_at)*period} 100p 100p {period-100p} {40*period} 1)
+vv2n_early v2n_src v2n_train pulse(0 {-vtest} {(first_cycle-1+step_at)*period} 100p 100p {period-100p} {40*period} 1)
 rv2p v2p_src v2p 50
 rv2n v2n_src v2n 50
 

@@ -1,6 +1,6 @@
 """Integrator charge transfers read off a clocked transient: rho at each trim code, a1 and a2."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -33,6 +33,7 @@ class ChargeResult:
     a1: float           # DAC transfer per volt of reference step
     spread_pct: float   # worst first-to-last difference against its class's signal
     output_after_reset: float
+    direct: float = 0.0  # charge that a v2 step couples straight into C_I1, per volt, in units of rho
 
 
 def _high(time, wave, instants, threshold):
@@ -131,14 +132,51 @@ def _mean(group, field):
     return float(np.mean([getattr(transfer, field) for transfer in group]))
 
 
+def _same_class(first, second):
+    return (first.select, first.code, np.sign(first.drive)) == (second.select, second.code, np.sign(second.drive))
+
+
+def without_v2_steps(transfers):
+    """The transfers with the direct coupling of v2 taken out, and that coupling in volts of output per volt.
+
+    A transfer whose window ends after v2 has stepped to the next level carries charge that the v2 wiring
+    couples straight into C_I1. In the loop that path acts on the change of v2, not on v2, so it is kept
+    out of rho and of the memory check. Its size comes from every class of three or more in a row: the
+    last transfer has the step and the one before it has not, and both follow a transfer of the same
+    class.
+    """
+    changes = [0.0] * len(transfers)
+    for index, (this, following) in enumerate(zip(transfers, transfers[1:])):
+        if following.cycle == this.cycle + 1:
+            changes[index] = following.drive - this.drive
+    largest = max((abs(transfer.drive) for transfer in transfers), default=0.0)
+    stepped = [abs(change) > largest for change in changes]
+    if not any(stepped):
+        return list(transfers), 0.0
+
+    couplings = [(transfers[index].step - transfers[index - 1].step) / changes[index]
+                 for index in range(2, len(transfers))
+                 if stepped[index] and not stepped[index - 1] and not stepped[index - 2]
+                 and _same_class(transfers[index - 2], transfers[index])
+                 and _same_class(transfers[index - 1], transfers[index])
+                 and transfers[index - 2].cycle == transfers[index].cycle - 2]
+    if not couplings:
+        raise TransferError("v2 steps between transfers, but no class of three transfers gives its direct coupling")
+    coupling = float(np.mean(couplings))
+    corrected = [replace(transfer, step=transfer.step - coupling * change) if step else transfer
+                 for transfer, change, step in zip(transfers, changes, stepped)]
+    return corrected, coupling
+
+
 def charge_result(transfers, output_after_reset=float("nan")):
     """rho at every code, a1 and the worst first-to-last spread of the first integrator's transfers.
 
     Offsets, injection and the OTA's offset charge are the same in every transfer of a class, so they
     cancel in the differences between opposite drives. The resonator transfers of one code and sign
     and the DAC transfers of one level are compared first against last, each against half the
-    difference of its pair of classes.
+    difference of its pair of classes. The direct coupling of v2 is taken out first.
     """
+    transfers, coupling = without_v2_steps(transfers)
     up = [transfer for transfer in transfers if transfer.select == 1]
     down = [transfer for transfer in transfers if transfer.select == -1]
     if len(up) < 2 or len(down) < 2:
@@ -165,7 +203,7 @@ def charge_result(transfers, output_after_reset=float("nan")):
         rho.append(2 * signal / swing / a1)
         spreads += [_first_to_last(plus, signal), _first_to_last(minus, signal)]
 
-    return ChargeResult(tuple(rho), a1, 100 * max(spreads), output_after_reset)
+    return ChargeResult(tuple(rho), a1, 100 * max(spreads), output_after_reset, -coupling / a1)
 
 
 def int2_gain(transfers):
@@ -200,5 +238,6 @@ def read_int2(path):
 def charge_figures(result):
     """Printed figures of a ChargeResult, in order."""
     figures = {f"rho_code{code}": rho for code, rho in enumerate(result.rho)}
-    figures |= {"a1": result.a1, "spread_pct": result.spread_pct, "v1_reset_mv": 1e3 * result.output_after_reset}
+    figures |= {"a1": result.a1, "spread_pct": result.spread_pct, "v1_reset_mv": 1e3 * result.output_after_reset,
+                "rho_direct": result.direct}
     return figures

@@ -8,7 +8,8 @@ from snotrim.transfer import (CHARGE_VECTORS, INT2_VECTORS, TransferError, charg
 PERIOD = 1 / 70.4e6
 VDDD = 1.2
 STEP = 10e-12
-FIRST = 2
+FIRST = 3
+STEP_AT = 0.15
 RHO = tuple(0.02592 * (1 + 0.023 * (3.5 - code)) for code in range(8))
 
 
@@ -40,10 +41,13 @@ def integrate(time, increments, start):
     return output
 
 
-def charge_waves(rho=RHO, a1=0.25, reference=0.497, offset=4e-4, memory=None, start=0.2, cycles=38.5):
+def charge_waves(rho=RHO, a1=0.25, reference=0.497, offset=4e-4, memory=None, start=0.2, cycles=39.5,
+                 coupling=0.0, third=True):
     """Waves of a charge record in CHARGE_VECTORS order, made from the first integrator's loop equation.
 
     memory maps a cycle to an extra output step, as a branch that remembers the cycle before would give.
+    coupling moves v1 by that many volts per volt of every v2 step, as the v2 wiring into C_I1 does.
+    third gives code 0 its third +V transfer, as in the bench.
     """
     time = np.arange(0, cycles * PERIOD, STEP)
     vtest = 0.5
@@ -51,6 +55,8 @@ def charge_waves(rho=RHO, a1=0.25, reference=0.497, offset=4e-4, memory=None, st
     codes = {cycle: 0 for cycle in range(last)} | {FIRST + cycle: cycle // 4 for cycle in range(32)}
     drive = {cycle: -vtest for cycle in range(last)} | {FIRST + cycle: vtest if cycle % 4 < 2 else -vtest
                                                          for cycle in range(32)}
+    if third:
+        drive[FIRST - 1] = vtest
     select = {cycle: 0 for cycle in range(last)} | {FIRST + 32: 1, FIRST + 33: -1, FIRST + 34: 1, FIRST + 35: -1}
 
     increments = {cycle: offset - a1 * select[cycle] * reference - rho[codes[cycle]] * a1 * drive[cycle]
@@ -61,8 +67,8 @@ def charge_waves(rho=RHO, a1=0.25, reference=0.497, offset=4e-4, memory=None, st
     bits = [held(time, {cycle: VDDD * (code >> bit & 1) for cycle, code in codes.items()}, 0, 0.02)
             for bit in (2, 1, 0)]
     reset = VDDD - ramp(time, 0.2 * PERIOD, VDDD)
-    v2 = held(time, drive, -vtest, -0.25)
-    v1 = integrate(time, increments, start)
+    v2 = held(time, drive, -vtest, STEP_AT)
+    v1 = integrate(time, increments, start) + coupling * (v2 + vtest)
     return time, [clock(time), reset, up, down, *bits, v2, v1, np.full(len(time), reference)]
 
 
@@ -89,11 +95,11 @@ def transfers_of(time, waves):
 
 def test_classes_follow_the_stimulus():
     transfers = transfers_of(*charge_waves())
-    assert [transfer.cycle for transfer in transfers] == list(range(2, 38))
-    assert [transfer.code for transfer in transfers[:32]] == [cycle // 4 for cycle in range(32)]
-    assert [transfer.select for transfer in transfers[32:]] == [1, -1, 1, -1]
-    assert all(transfer.select == 0 for transfer in transfers[:32])
-    assert [np.sign(transfer.drive) for transfer in transfers[:4]] == [1, 1, -1, -1]
+    assert [transfer.cycle for transfer in transfers] == list(range(2, 39))
+    assert [transfer.code for transfer in transfers[:33]] == [0] + [cycle // 4 for cycle in range(32)]
+    assert [transfer.select for transfer in transfers[33:]] == [1, -1, 1, -1]
+    assert all(transfer.select == 0 for transfer in transfers[:33])
+    assert [np.sign(transfer.drive) for transfer in transfers[:5]] == [1, 1, 1, -1, -1]
 
 
 def test_known_rho_and_a1(tmp_path):
@@ -103,6 +109,7 @@ def test_known_rho_and_a1(tmp_path):
     assert result.a1 == pytest.approx(0.25, rel=1e-6)
     np.testing.assert_allclose(result.rho, RHO, rtol=1e-6)
     assert result.spread_pct == pytest.approx(0, abs=1e-6)
+    assert result.direct == pytest.approx(0, abs=1e-9)
     assert result.output_after_reset == pytest.approx(0.2, abs=1e-9)
 
 
@@ -110,6 +117,24 @@ def test_first_transfer_after_reset_is_left_out():
     result = charge_result(transfers_of(*charge_waves(memory={1: 50e-6})))
     np.testing.assert_allclose(result.rho, RHO, rtol=1e-6)
     assert result.spread_pct == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("coupling", [2.5e-4, -2.5e-4])
+def test_v2_coupling_stays_out_of_rho_and_spread(coupling):
+    result = charge_result(transfers_of(*charge_waves(coupling=coupling)))
+    np.testing.assert_allclose(result.rho, RHO, rtol=1e-6)
+    assert result.spread_pct == pytest.approx(0, abs=1e-6)
+    assert result.direct == pytest.approx(-coupling / 0.25, rel=1e-4)
+
+
+def test_memory_is_seen_beside_v2_coupling():
+    result = charge_result(transfers_of(*charge_waves(coupling=2.5e-4, memory={FIRST + 8: 10e-6})))
+    assert result.spread_pct == pytest.approx(100 * 10e-6 / resonator_signal(2), rel=1e-3)
+
+
+def test_coupling_without_a_third_transfer_fails():
+    with pytest.raises(TransferError, match="class of three"):
+        charge_result(transfers_of(*charge_waves(coupling=2.5e-4, third=False)))
 
 
 def test_reference_is_read_where_integration_ends():
