@@ -89,30 +89,45 @@ let hysteresis_hi_mv = (dhu - dhd) * 1e3
 let hysteresis_lo_mv = (dlu - dld) * 1e3
 print offset_hi_mv offset_lo_mv hysteresis_hi_mv hysteresis_lo_mv
 
-* second run: one decision 1 mV beyond the band in which the ramps flipped, each way
+* second run: one decision just beyond the band in which the ramps flipped, each way
 * Near its trip point the comparator tends to alternate, so the up and down ramps
-* can flip in either order.
+* can flip in either order. The ramps' flip points can also sit up to 2 mV from the trip of a lone
+* step (ff_1v32_cold), so a level 1 mV beyond the band can fall on the wrong side. We then widen
+* the step until both decisions go the intended way, and print the overdrive used.
 compose trips values dhu dhd
 let upper = vecmax(trips)
 let lower = vecmin(trips)
-let below = lower - 10m
-let rise_at = upper + 1m
-let above = upper + 10m
-let fall_at = lower - 1m
+set upper = $&upper
+set lower = $&lower
 alterparam ramp=0
 alterparam center=0
 alterparam steps=1
-alterparam below=$&below
-alterparam rise_at=$&rise_at
-alterparam above=$&above
-alterparam fall_at=$&fall_at
-reset
-tran 0.1n 160n
-let half = v(vdda)[0] / 2
-let period = 14.2045n
+foreach overdrive 1m 2m 3m 5m
+  let below = $lower - 10m
+  let rise_at = $upper + $overdrive
+  let above = $upper + 10m
+  let fall_at = $lower - $overdrive
+  alterparam below=$&below
+  alterparam rise_at=$&rise_at
+  alterparam above=$&above
+  alterparam fall_at=$&fall_at
+  reset
+  tran 0.1n 160n
+  let half = v(vdda)[0] / 2
+  let period = 14.2045n
+  let tr = 1n + 5 * period - 1n
+  let tf = 1n + 10 * period - 1n
+  let tr_check = tr + 4n
+  let tf_check = tf + 4n
+  meas tran hi_rise find v(hi) at=$&tr_check
+  meas tran hi_fall find v(hi) at=$&tf_check
+  set used = $overdrive
+  if (hi_rise gt half) & (hi_fall lt half)
+    break
+  end
+end
 let t0 = 1n + 2 * period
-let tr = 1n + 5 * period - 1n
-let tf = 1n + 10 * period - 1n
+let overdrive_mv = $used * 1e3
 meas tran lr when v(latch)=$&half rise=1 from=$&tr
 meas tran lf when v(latch)=$&half rise=1 from=$&tf
 meas tran qr when v(hi)=$&half rise=1 from=$&lr
@@ -139,6 +154,6 @@ meas tran qlatched integ i(vcm) from=18.9n to=20n
 let cin_reset_ff = abs(qreset) / 50m * 1e15
 let cin_latched_ff = abs(qlatched) / 50m * 1e15
 
-print decision_ns kick_fc kick_diff_fc current_ua cin_reset_ff cin_latched_ff
+print overdrive_mv decision_ns kick_fc kick_diff_fc current_ua cin_reset_ff cin_latched_ff
 .endc
 .end
