@@ -108,10 +108,29 @@ l1n s1n vcmi 1g
 l2p s2p vcmi 1g
 l2n s2n vcmi 1g
 
+* Start the operating point with the summing nodes at vcmi, as in loop1, whose hold state once fell back
+* to a transient operating point that is no DC solution.
+.nodeset v(s1p)={0.3*vdd} v(s1n)={0.3*vdd} v(s2p)={0.3*vdd} v(s2n)={0.3*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 foreach st 1 2 3 4
+  alterparam state=$st
+  reset
+  op
+
+  * An inductor holds its node exactly at vcmi in any true DC solution, so a gap means the fallback
+  let gap1p = abs(v(s1p) - v(vcmi))
+  let gap1n = abs(v(s1n) - v(vcmi))
+  let gap2p = abs(v(s2p) - v(vcmi))
+  let gap2n = abs(v(s2n) - v(vcmi))
+  compose gaps values gap1p gap1n gap2p gap2n
+  let gap = vecmax(gaps)
+  if gap gt 1m
+    echo "Error: state $st: the operating point is no DC solution, a summing node sits $&gap V from vcmi"
+  end
+
   foreach md 1 0
     foreach kind 1 2
       alterparam state=$st
