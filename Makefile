@@ -31,7 +31,7 @@ $(VENV)/done: requirements.txt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # xschem leaf cells
-netlists: build/cells/ota.spice build/cells/ota2.spice
+netlists: build/cells/ota.spice build/cells/ota2.spice build/cells/ota_lvs.spice
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	mkdir -p build/cells build/xschem-home/.xschem
@@ -41,12 +41,23 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	! grep -n 'IS MISSING' $@
 
 # the OTA's two halves are schematics of their own
-build/cells/ota.spice build/cells/ota2.spice: cells/ota_core.sch cells/ota_core.sym cells/ota_cmfb.sch cells/ota_cmfb.sym
+build/cells/ota.spice build/cells/ota2.spice build/cells/ota_lvs.spice: \
+  cells/ota_core.sch cells/ota_core.sym cells/ota_cmfb.sch cells/ota_cmfb.sym
+
+# ota as LVS sees it: the estimated wire loads (lvs_ignore=open) left out. Its halves are renamed so
+# that a deck holding ota2 as well never takes them for ota2's, which keep their estimates.
+build/cells/ota_lvs.spice: cells/ota.sch cells/ota.sym
+	mkdir -p build/cells build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o build/cells --netlist_filename ota_lvs.spice $<
+	sed -i -E '/^(\.subckt|x)/s/\<ota_(core|cmfb)\>/ota_\1_lvs/g' $@
+	! grep -n -i 'IS MISSING\|cparasitic' $@
 
 # Magic layout of the first integrator's network, drawn by its Tcl script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout_png
-layout: build/layout/int1_sc.gds
+layout: build/layout/int1_sc.gds build/layout/ota.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
@@ -55,9 +66,19 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	! grep -n 'Error' build/layout/$*.log
 	test -s $@
 
-# picture of the layout for doc/design.md
-layout_png: build/layout/int1_sc.gds
-	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/layout-int1_sc.png
+# Magic writes the OTA's rppd resistors without their EXTBlock layer, which the kit's decks need
+build/layout/ota.gds: layout/ota.tcl layout/draw.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && LAYOUT_GDS=ota.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > ota.log 2>&1
+	! grep -n 'Error' build/layout/ota.log
+	test -s $@
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# pictures of the layouts for doc/design.md
+layout_png: build/layout/int1_sc.gds build/layout/ota.gds
+	klayout -zz -r layout/render.py -rd gds=build/layout/int1_sc.gds -rd png=doc/layout-int1_sc.png
+	klayout -zz -r layout/render.py -rd gds=build/layout/ota.gds -rd png=doc/layout-ota.png
 
 # the drawn first integrator's charge meter at every trim code and corner, extracted and schematic
 .PHONY: int1_rho

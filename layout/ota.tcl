@@ -43,8 +43,10 @@ proc twin_of {net} {
 cellname create ota
 foreach {type model width length fingers} $types {
     set model_of($type) $model
+    # On fingers narrower than 0.3 um the joined gate line comes too close to the strips
+    set joined [expr {$width >= 0.3}]
     set cell($type) [kit_cell $model w $width l $length nf $fingers \
-        botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+        botc 0 conn_gates $joined viasrc 0 viadrn 0 viagate 0]
     set terminals($type) [mos_terminals $cell($type) $fingers ota]
 }
 set miller_cell [kit_cell cap_cmim w 8 l 8]
@@ -324,24 +326,24 @@ set n2_centre {
     {dev rdiode vbref vbref vss} {dev steer vg ctrl vss} {dev dcasc vg vcn yd} {dev dload yd vg vss}
     {dev dcasc vcn vcn cb} {dev ctail cb vcn vss}
 }
-set n2_half {{tap ptap vss} {dev out6 cp xp vss} {dev out6 outp vcn cp} {tap ptap vss}}
+set n2_half {{tap ptap vss} {dev out6 vss xp cp} {dev out6 cp vcn outp} {tap ptap vss}}
 set n1_centre {{dev short xp reset xn}}
 set n1_half {{dev casc xp vcn yp} {dev load yp vg vss} {tap ptap vss}}
 set q1_items {
-    {tap ntap tail} {dev pair tail tail tail} {dev pair xp inp tail} {dev pair xn inn tail}
-    {dev pair tail tail tail} {tap ntap tail}
+    {tap ntap tail} {dev pair tail tail tail} {gap 1.0} {dev pair tail inp xp} {gap 1.2}
+    {dev pair tail inn xn} {gap 1.0} {dev pair tail tail tail} {tap ntap tail}
 }
 set q2_items {
-    {tap ntap tail} {dev pair tail tail tail} {dev pair xn inn tail} {dev pair xp inp tail}
-    {dev pair tail tail tail} {tap ntap tail}
+    {tap ntap tail} {dev pair tail tail tail} {gap 1.0} {dev pair tail inn xn} {gap 1.2}
+    {dev pair tail inp xp} {gap 1.0} {dev pair tail tail tail} {tap ntap tail}
 }
-set bank_half {{tap ntap vdda} {dev bank outp ibias vdda} {tap ntap vdda}}
+set bank_half {{tap ntap vdda} {dev bank vdda ibias outp} {tap ntap vdda}}
 set b1_centre {{dev tail12 tail ibias vdda}}
 set b2_centre {{dev tail12 vg ibias vdda}}
 set b3_centre {{dev diode2 ibias ibias vdda} {dev mirror8 vbref ibias vdda} {dev diode2 vcn ibias vdda}}
 set bank_inner [expr {[span_width $b3_centre] / 2.0 + $device_gap}]
 
-# Band slots, top first
+# Band slots, top first. The empty slots keep the first-stage outputs' tracks away from their neighbours.
 set y 2.0
 set y [band sdn2 $y {{cp vg cn} {outp yd outn} {vbref cb} {vcn} {vss}}]
 lassign [row_extent $n2_centre 0] low high
@@ -350,11 +352,11 @@ set low [expr {min($low, $low2)}]
 set high [expr {max($high, $high2)}]
 set row_y(n2) [expr {$y + $band_gap - $low}]
 set y [expr {$row_y(n2) + $high + $band_gap}]
-set y [band ns $y {{vss} {yp yn} {xp} {xn} {vcn} {vg} {ctrl} {vbref}}]
+set y [band ns $y {{xp} {} {xn} {} {vss} {yp yn} {vcn} {vg} {ctrl} {vbref}}]
 lassign [row_extent [concat $n1_centre $n1_half] 0] low high
 set row_y(n1) [expr {$y + $band_gap - $low}]
 set y [expr {$row_y(n1) + $high + $band_gap}]
-set y [band mid $y {{xp xn} {tail} {reset} {vcn} {vg}}]
+set y [band mid $y {{xp xn} {} {tail} {reset} {vcn} {vg}}]
 lassign [row_extent $q1_items 0] low high
 set row_y(q1) [expr {$y + $band_gap - $low}]
 set y [expr {$row_y(q1) + $high + $band_gap}]
@@ -362,7 +364,7 @@ set y [band gq $y {{tail} {inp} {inn}}]
 lassign [row_extent $q2_items 1] low high
 set row_y(q2) [expr {$y + $band_gap - $low}]
 set y [expr {$row_y(q2) + $high + $band_gap}]
-set y [band sdb $y {{vdda} {outp outn} {tail} {xp} {xn}}]
+set y [band sdb $y {{vdda} {outp outn} {tail} {} {xp} {} {xn}}]
 lassign [row_extent [concat $b1_centre $bank_half] 0] low high
 set row_y(b1) [expr {$y + $band_gap - $low}]
 set y [expr {$row_y(b1) + $high + $band_gap}]
@@ -410,7 +412,6 @@ set zone [expr {$bank_top + 1.5}]
 set cg_half [expr {25 / 2.0 + 0.6}]
 set cg_y [expr {$zone + $cg_half + 0.5}]
 set caps_y [expr {$zone + 3.0}]
-set keeper_y [expr {$zone + 6.3}]
 set cmfb_half {
     {tap ptap vss} {dev nswitch bp phi1 ctrl} {dev nswitch bp phi2 vbref} {dev nswitch tp1 phi1 senp}
     {dev nswitch tp2 phi1 senp} {dev nswitch tp2 phi2 vrefn} {tap ptap vss} {gap 1.2}
@@ -445,61 +446,72 @@ foreach side {-1 1} {
         set yt [expr {$caps_y + $extent + 1.3}]
         stack $xb $caps_y 3 5
         column $bottom $xb sdc [list $caps_y]
-        rect m6 [expr {$xt - 0.82}] $caps_y [expr {$xt + 0.82}] [expr {$yt + 0.82}]
+        rect m6 [expr {min($x, $xt) - 0.82}] $caps_y [expr {max($x, $xt) + 0.82}] [expr {$yt + 0.82}]
         topvia $xt $yt
         stack $xt $yt 3 5
         column $top $xt sdc [list $yt]
     }
 }
 
-# Keepers, standing upright beside the capacitors: a chain from senp to ctrl through four nodes,
-# gates on vss, in a well of their own with an n-tap
-set keeper_chain {kp1 senp  kp1 kp2  kp3 kp2  kp3 kp4  ctrl kp4}
-set keeper_pitch 1.62
-set keeper_x 31.0
-lassign [dict get $terminals(keeper) strips] strip_low strip_high
-set reach [expr {-$strip_low}]
+# Keepers: each side's chain of five long PMOS from the sense input to ctrl, stacked as rows with
+# their gates up, each row's end strip linked to the next row's on M2, and the gates joined on M2.
+set x_senp 40.5
+set x_vdda [expr {$bank_edge - 0.6}]
+set keeper_x 38.5
+set keeper_pitch 1.6
+set keeper_chain {senp kp1 kp2 kp3 kp4 ctrl}
+lassign [dict get $terminals(keeper) strips] strip_left strip_right
+lassign [dict get $terminals(keeper) gate] - gate_y
 foreach side {-1 1} {
-    set orient [expr {$side > 0 ? 270 : "90v"}]
-    set k 0
-    foreach {low_net high_net} $keeper_chain {
-        set x [expr {$side * ($keeper_x + $k * $keeper_pitch)}]
-        place $cell(keeper) $x $keeper_y $orient
-        set ends($k) $x
-        incr k
-    }
-    for {set k 0} {$k < 4} {incr k} {
-        set y [expr {$keeper_y + ($k % 2 ? $reach : -$reach)}]
-        set net [lindex $keeper_chain [expr {2 * $k + $k % 2}]]
-        if {$side > 0} {
-            set net [twin_of $net]
+    set xc [expr {$side * $keeper_x}]
+    set xl [expr {$xc - $side * $strip_left}]
+    set xr [expr {$xc - $side * $strip_right}]
+    for {set k 0} {$k < 5} {incr k} {
+        set y [expr {$zone + 1.5 + $k * $keeper_pitch}]
+        set keeper_row($k) $y
+        place $cell(keeper) $xc $y [device_orient 0 [expr {$side > 0}]]
+        foreach x [list $xl $xr] {
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y - 0.02}]
+            square via1 $x [expr {$y - 0.25}] 0.26
         }
-        wire m1 $net $ends($k) $y $ends([expr {$k + 1}]) $y 0.26
+        square m1 $xc [expr {$y + $gate_y}] 0.3
+        square via1 $xc [expr {$y + $gate_y}] 0.26
     }
-    set gate_line [expr {$side * ($keeper_x - 0.5)}]
-    wire m1 vss $gate_line $keeper_y $ends(4) $keeper_y 0.26
-    stack $gate_line $keeper_y 1 3
-    column vss $gate_line sdc [list $keeper_y]
 
-    # chain ends: senp on top of the first, ctrl at the foot of the last
-    set net [expr {$side > 0 ? "senn" : "senp"}]
-    set y [expr {$keeper_y + $reach}]
-    wire m1 $net $ends(0) $y $ends(0) [expr {[track_y sdc $net] + 0.15}] 0.26
-    square via1 $ends(0) [track_y sdc $net] 0.26
-    attach sdc $net $ends(0)
-    set x [expr {$ends(4) + $side * 0.9}]
-    set y [expr {$keeper_y - $reach}]
-    wire m1 ctrl $ends(4) $y $x $y 0.26
-    stack $x $y 1 3
-    column ctrl $x sdc [list $y]
+    # links: right ends of rows 0-1 and 2-3, left ends of rows 1-2 and 3-4
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$k % 2 ? $xl : $xr}]
+        set net [lindex $keeper_chain [expr {$k + 1}]]
+        wire m2 $net $x [expr {$keeper_row($k) - 0.4}] $x [expr {$keeper_row([expr {$k + 1}]) - 0.1}] 0.3
+    }
+
+    # chain ends: the sense input under the first row, ctrl up from the last
+    set sense [expr {$side < 0 ? "senp" : "senn"}]
+    set y [expr {$keeper_row(0) - 0.9}]
+    wire m2 $sense $xl [expr {$keeper_row(0) - 0.1}] $xl [expr {$y - 0.15}] 0.3
+    wire m2 $sense $xl $y [expr {$side * ($x_senp - 0.2)}] $y 0.3
+    square via2 [expr {$side * $x_senp}] $y 0.26
+    wire m2 ctrl $xr [expr {$keeper_row(4) - 0.5}] $xr $keeper_row(4) 0.3
+    stack $xr [expr {$keeper_row(4) - 0.25}] 2 3
+    column ctrl $xr sdc [list [expr {$keeper_row(4) - 0.25}]]
+
+    # gates on vss
+    wire m2 vss $xc [expr {$keeper_row(0) + $gate_y - 0.2}] $xc [expr {$keeper_row(4) + $gate_y + 0.2}] 0.3
+    stack $xc [expr {$keeper_row(4) + $gate_y}] 2 3
+    column vss $xc sdc [list [expr {$keeper_row(4) + $gate_y}]]
 
     # the well and its tap
-    set x [expr {$ends(4) + $side * 1.7}]
-    rect nwell [expr {min($ends(0), $x) - 0.9}] [expr {$keeper_y - 6.0}] [expr {max($ends(0), $x) + 0.9}] [expr {$keeper_y + 6.0}]
-    rect nsd [expr {$x - 0.22}] [expr {$keeper_y - 0.47}] [expr {$x + 0.22}] [expr {$keeper_y + 0.47}]
-    rect nsc [expr {$x - 0.15}] [expr {$keeper_y - 0.4}] [expr {$x + 0.15}] [expr {$keeper_y + 0.4}]
-    stack $x $keeper_y 1 3
-    column vdda $x sdc [list $keeper_y]
+    set x [expr {$xl + $side * 1.2}]
+    set low [expr {$keeper_row(0) - 0.5}]
+    set high [expr {$keeper_row(4) + 0.3}]
+    rect nsd [expr {$x - 0.22}] $low [expr {$x + 0.22}] $high
+    rect nsc [expr {$x - 0.15}] [expr {$low + 0.07}] [expr {$x + 0.15}] [expr {$high - 0.07}]
+    set y [expr {$keeper_row(2) - 0.25}]
+    square via1 $x $y 0.26
+    wire m2 vdda [expr {$x - $side * 0.2}] $y [expr {$side * ($x_vdda + 0.2)}] $y 0.3
+    square via2 [expr {$side * $x_vdda}] $y 0.26
+    rect nwell [expr {min($x, $xr) - 0.7}] [expr {$keeper_row(0) - 1.0}] \
+        [expr {max($x, $xr) + 0.7}] [expr {$keeper_row(4) + 0.8}]
 }
 
 # Cg: the bottom plate on vss from the centre column, the top plate on ctrl through a tab at each side
@@ -516,7 +528,7 @@ foreach side {-1 1} {
 # Miller network at each side: the capacitor's bottom plate on the first-stage output, its top
 # plate through a TopMetal1 tab to the nulling resistor, whose other end joins the output column
 
-set miller_x 24.0
+set miller_x 12.7
 set miller_y [track_y mid xp]
 set x_xp [expr {$miller_x - 4.2}]
 set x_out 34.0
@@ -538,7 +550,7 @@ foreach side {-1 1} {
     stack $x $y 2 5
     set y [expr {$resistor_y - 5.24}]
     set xo [expr {$side * $x_out}]
-    wire m2 $out $x $y $xo $y 0.37
+    wire m2 $out $x $y [expr {$xo + $side * 0.2}] $y 0.37
     square via2 $xo $y 0.26
     column $out $xo {sdn2 sdb sd23} [list 0.4 $y]
 
@@ -563,8 +575,6 @@ column reset 2.4 {mid} [list $top_edge]
 column vss -2.4 {ns sdn2 sdc} [list $top_edge]
 column ibias -8.0 {sd23 g12 g3} [list $top_edge]
 stack -2.4 $cg_y 3 5
-set x_senp 35.2
-set x_vdda [expr {$bank_edge - 0.6}]
 foreach side {-1 1} {
     column [expr {$side < 0 ? "senp" : "senn"}] [expr {$side * $x_senp}] {sdc} {0.4}
     column vdda [expr {$side * $x_vdda}] {sdb sd23 sdc} [list $top_edge]

@@ -62,8 +62,18 @@ Per cycle, plate A samples v2 from the opposite side (for the minus sign) in φ1
 pair in φ2d, plate B sits at vcmi in φ1 and on the summing node in φ2, and M is reset to vcmi in φ1. Like
 C_S1, plate A is split into two 16 fF halves that return to vrefp and vrefn, so its φ2 level is the pair's
 midpoint without a mid-rail switch. Resetting B and M every cycle keeps the branch from carrying charge from
-one cycle to the next. The charge bench checks this by running five transfers back to back and comparing
-the first with the last (row charge_spread, ours, at most 0.2 %).
+one cycle to the next. The charge bench checks this. At each code it runs two transfers with v2 at +V and
+two at −V, and compares the first of each sign, which follows the other sign, with the second (row
+charge_spread, ours, at most 0.2 %).
+
+The v2 wiring also couples straight into the summing nodes, so a step of v2 puts charge into C_I1 that never
+passes through the T-network. In the loop that charge follows the change of v2 from one cycle to the next,
+which the band hardly sees, and the charge bench keeps it out of ρ and out of the memory check. v2 steps at
+0.15 of the period, while B and M are held at vcmi, and v1 is read at 0.45. Code 0 gets a third +V
+transfer. The last two transfers of that class differ only by the step at the end of the last one, which
+gives the coupling per volt, and the analysis takes it out of every transfer that ends with a step. The
+bench prints it as rho_direct, in units of ρ. On the drawn int1_sc it reads −0.00100 at typical, about
+3.5 % of ρ, and on the schematic it is nil (doc/failures/charge-spread-extracted-v2.md).
 
 ## Second integrator (int2_sc)
 
@@ -269,8 +279,95 @@ dummy on M into a plate on vcmi, so no count of whole units comes closer to midw
 neither the wiring nor the fringe and puts the design value between codes 1 and 2 with steps near 2.8 %.
 That is expected, and only the drawn cell counts once it is drawn. The planted fault
 tests/faults/trim_drop_column.patch puts the t0 drop in the t1 drop's column, and LVS catches it.
+
+### OTA
+
+ota is drawn by layout/ota.tcl in the same way, with rows of generated devices, bands of M2 tracks between
+the rows and M3 columns between the bands. `make layout` writes build/layout/ota.gds and then adds the
+EXTBlock layer over the two rppd resistors, which Magic leaves out of its GDS (layout/extblock.py). The cell
+is mirrored about its vertical centre line, with the p side on the left. From the bottom up it holds the
+output stage (M6 and M8 of each side) with the small bias devices between them, the cascoded loads and the
+reset short, the input pair, three rows of output-stage sources with the tail and the bias mirrors in the
+middle, and the CMFB with its 941 fF capacitor in the middle. Each output-stage source (72 fingers) is drawn
+as three devices of 24 fingers, which LVS merges. doc/layout-ota.png shows the cell.
+
+The input pair is a cross-quad of two rows of two-finger devices with a dummy at each end, in an n-well of
+its own on tail. The pair devices have xp or xn on their middle strip only, and the output devices have
+outp or outn on their inner strips, one fewer than the outer ones, so that these nodes carry as little
+junction and strip as possible. Each Miller capacitor
+sits right beside the quad, at the height of the band that collects the pair's lower drains, and one M3
+column takes xp from there to the upper drains and down to the loads and the output stage's gate. The xp
+and xn tracks have an empty slot on each side. The nulling resistors stand further out and reach the
+capacitors' top plates on TopMetal1. The CMFB's keepers are five stacked rows of single 10 µm fingers
+beside the sense capacitors, because a joined gate line does not fit on a 0.15 µm finger. inp, inn, outp,
+outn, senp and senn are pins on the bottom edge, which faces int1_sc, and every other pin is on the top edge.
+
+LVS compares the cell with build/cells/ota_lvs.spice, which `make netlists` writes from the same schematic
+with its estimated wire loads left out (they carry lvs_ignore=open). Its two halves are renamed there, so
+that a deck holding ota2 as well never takes them for ota2's, whose estimates must stay. We checked both
+kinds of deck that signoff writes: with the extracted ota, and with ota2 beside it, ota2's core keeps its
+12 estimates.
+
+| Check (signoff/int1.toml, extracted layout) | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS against build/cells/ota_lvs.spice | match |
+| Area | 8,902 µm² (95.6 µm × 93.2 µm) |
+| Wiring on xp, xn (3 fF estimated) | 12.9 fF, 12.7 fF, of it 6.3 fF to vss and 2.7 fF to tail |
+| Wiring on outp, outn (5 fF estimated) | 39.4 fF, of it 18.6 fF to vdda and 7.6 fF to ibias |
+| Wiring on tail, senp | 23.2 fF, 16.3 fF |
+
+The figures below are from the drawn ota and the drawn int1_sc together, with every other block as a
+schematic, run through a copy of signoff/snotrim.toml that gives both cells their layout key: loop1 with
+`--corner typical,slow_cold,fast_hot` and with `--corner fast_hot --at temp=-40,85`, and settle1 with
+`--corner slow_cold --at temp=-40,85`.
+
+| Extracted ota and int1_sc | DC gain | Integration loop | Hold loop | Settling error |
+|---|---|---|---|---|
+| typical | 69.4 dB | 76.8° | 69.7° | |
+| typical, −40 °C | 70.8 dB | 74.7° | 67.1° | |
+| typical, 85 °C | 66.4 dB | 77.8° | 71.1° | |
+| slow_cold (−40 °C) | 70.1 dB | 79.3° | 79.9° | 0.354 % |
+| slow_cold, 85 °C | 65.3 dB | 82.1° | 79.6° | 0.322 % |
+| fast_hot (85 °C) | 65.7 dB | 73.2° | 63.9° | |
+| fast_hot, −40 °C | 71.3 dB | 70.1° | 59.6° | |
+
+Every row holds on the drawn cells, ota_hold_margin with 63.9° at fast_hot. The hold loop at fast_hot and
+−40 °C, which no row judges, reads 59.6° and so falls 0.4° short of the 60° that the plan asks of every loop
+at both temperature ends. The schematic reads 64.5° there, the drawn ota takes 2.1° of it, most of that on
+xp and xn, and the drawn int1_sc 2.8° (doc/failures/layout-ota-first-stage.md).
+signoff/int1.toml holds the DC gain and both loop margins as rows on the drawn cells at its three corners,
+with the other blocks of loop1 listed as schematics (layout = "").
+
+## Crossed corners
+
+Beyond the three locked corners, `make crossed` runs each block's shortest bench once at crossings of the
+ranges (ss at 1.08 V and 85 °C, ff at 1.32 V and −40 °C, ff at 1.08 V and 85 °C, sf and fs at 1.08 V and
+−40 °C, and ss and ff with the opposite passives), from benches/crossed.toml, and records runs/crossed.txt.
+It stays out of CI. The first record on the schematic had two failures, and both were the benches'.
+
+At fs, 1.08 V and −40 °C, loop1's hold state got its operating point from ngspice's transient fallback, a
+point with the summing nodes far from vcmi and the OTA cut off, and so read no loop gain
+(doc/failures/loop-hold-op-fs-cold.md). loop1 now starts its operating point at vcmi on the summing nodes and
+voids the run when a summing node is not within 1 mV of vcmi. At ff, 1.32 V and −40 °C, the comparator bench
+stepped 1 mV past the band of its ramps and landed on the wrong side of the trip, which the ramps place up to
+2 mV off there (doc/failures/comparator-step-beyond-band.md). It now widens the step until both decisions go
+the intended way and prints the step as overdrive_mv.
+
+The figures below come from `signoff sim benches/crossed.toml loop1 --corner fs_1v08_cold` and
+`signoff sim benches/crossed.toml comparator --corner ff_1v32_cold` on the schematic.
+
+| Crossing, schematic | Figure | Value |
+|---|---|---|
+| fs_1v08_cold, −40 °C | loop1 pm_hold_deg, pm_deg | 74.4°, 79.3° |
+| ff_1v32_cold | comparator decision_ns at overdrive_mv | 0.390 ns at 2 mV |
+
+Neither case is kept as a row. fs is no locked corner, and the check in loop1 catches the same fallback at
+every corner where CI runs it. The comparator's figures have no row, and its bench is characterisation
+that runs from make targets only.
+
 ## What is not built yet
 
-The Python model of errors and noise, the production trim search, ctrl's SystemVerilog source with its
-testbench and flow, and the OTA's layout are still to come. signoff/pending lists each of
+The Python model of errors and noise, the production trim search, and ctrl's SystemVerilog source with its
+testbench and flow are still to come. signoff/pending lists each of
 them, and every row that is not met yet with its best figure.
