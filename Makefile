@@ -11,11 +11,12 @@ JOBS ?= $(shell nproc)
 .PHONY: all setup netlists test ci tone signoff clean switches settle2 ota_ac
 
 # A recorded run keeps what signoff printed, under a line naming the command, in runs/.
+# A failed run is recorded too, with its exit status, and fails the target.
 define record
 	mkdir -p runs build
-	{ echo "# made by make $(1): $(SIGNOFF) sim $(CONFIG) $(2)"; $(SIGNOFF) sim $(CONFIG) $(2); } > build/$(1).txt
-	mv build/$(1).txt runs/$(1).txt
-	cat runs/$(1).txt
+	echo "# made by make $(1): $(SIGNOFF) sim $(CONFIG) $(2)" > build/$(1).txt; \
+	  $(SIGNOFF) sim $(CONFIG) $(2) >> build/$(1).txt 2>&1; status=$$?; \
+	  echo "# exit status $$status" >> build/$(1).txt; mv build/$(1).txt runs/$(1).txt; cat runs/$(1).txt; exit $$status
 endef
 
 all: netlists
@@ -75,6 +76,14 @@ build/layout/ota.gds: layout/ota.tcl layout/draw.tcl layout/extblock.py
 	test -s $@
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
+# the drawn OTA's extraction with its fingers merged into the schematic's multi-finger devices, for simulation
+.PHONY: extracted
+extracted: build/layout/ota_extracted.spice
+
+build/layout/ota_extracted.spice: build/layout/ota.gds build/cells/ota_lvs.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/int1.toml ota
+	python3 layout/merge_fingers.py build/extracted/ota.spice $@
+
 # pictures of the layouts for doc/design.md
 layout_png: build/layout/int1_sc.gds build/layout/ota.gds
 	klayout -zz -r layout/render.py -rd gds=build/layout/int1_sc.gds -rd png=doc/layout-int1_sc.png
@@ -91,7 +100,7 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # CI's test command: unit tests and the layout, then the whole sign-off of each configuration
-ci: test layout
+ci: test layout extracted
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run signoff/int1.toml -j $(JOBS)
 
@@ -121,12 +130,11 @@ ota_ac: netlists
 settle2: netlists
 	$(call record,settle2,settle2 --corner slow_cold)
 
-# charge transfers at every code and the int2 transfer: nominal at the three corners, then eight seeds at typical
+# charge transfers at every code on the drawn int1_sc and ota, then the trim bench over its 8 seeds at each corner
 .PHONY: trim
-trim: netlists
-	$(call record,charge,charge --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 2)
-	$(call record,trim,trim --corner typical$(COMMA)slow_cold$(COMMA)fast_hot --samples 0 -j 2)
-	$(call record,trim_seeds,trim --corner typical --samples 8 -j 2)
+trim: netlists layout extracted
+	$(call record,charge,charge --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j 3)
+	$(call record,trim,trim --corner typical$(COMMA)slow_cold$(COMMA)fast_hot -j $(JOBS))
 
 clean:
 	rm -rf build/cells build/signoff build/layout

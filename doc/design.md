@@ -241,7 +241,7 @@ node and 4 fF on each output for the wires to the OTA.
 | Plate B to plate A | 0.30 fF (bp to apa and apb) |
 
 The charge bench of the drawn cell (benches/int1_rho.sp) is a charge meter of the drawn network alone. It
-holds both summing nodes through 50 Ω, because the OTA is not drawn yet, and compares the charge of the
+holds both summing nodes through 50 Ω, so that it measures the network without the OTA, and compares the charge of the
 resonator branch with the DAC branch's. Its meters integrate each summing node's current inside the
 simulation and start from zero, and v2 steps only in φ1 of a transfer that is not measured. On ideal
 stand-ins of known rho (tests/test_rho_bench.py) it reads within 0.1 %. CI runs codes 0, 3, 4 and 7 at
@@ -339,12 +339,26 @@ xp and xn, and the drawn int1_sc 2.8° (doc/failures/layout-ota-first-stage.md).
 signoff/int1.toml holds the DC gain and both loop margins as rows on the drawn cells at its three corners,
 with the other blocks of loop1 listed as schematics (layout = "").
 
+Magic writes every finger as a device of its own, so the drawn OTA has 261 MOS where the schematic has 54,
+and a transient of the whole first integrator took about twice the CPU of the schematic. signoff/snotrim.toml
+therefore simulates the OTA from build/layout/ota_extracted.spice, which `make extracted` writes from
+signoff's own extraction with layout/merge_fingers.py. That script joins fingers in parallel (same nets,
+length and finger width) into one device with the schematic's ng, summed width and summed junction areas, and
+passes every capacitor unchanged. One 72-finger output device reads the same drain current either way, but as
+72 instances the kit's model gives it 2.4 % more gate and 3 % more drain capacitance (a bench of one device at
+fast_hot). On loop1 at fast_hot the merged netlist reads 77.9° and 68.7° in the integration and hold loops,
+Magic's per-finger netlist 73.2° and 63.9°, and the DC gain is the same. The per-finger figures are the
+conservative ones, and signoff/int1.toml judges its rows on them.
+
 ## Crossed corners
 
 Beyond the three locked corners, `make crossed` runs each block's shortest bench once at crossings of the
 ranges (ss at 1.08 V and 85 °C, ff at 1.32 V and −40 °C, ff at 1.08 V and 85 °C, sf and fs at 1.08 V and
 −40 °C, and ss and ff with the opposite passives), from benches/crossed.toml, and records runs/crossed.txt.
-It stays out of CI. The first record on the schematic had two failures, and both were the benches'.
+It stays out of CI. The first record (runs/crossed.txt, schematic, before the summing switches were narrowed
+and the reset shorts widened) had two failures, and both were the benches'. Everything else held there. The
+least margins were 62.0 dB of DC gain at ff, 1.08 V and 85 °C, a settling error of 0.48 % with ss and bcs
+passives at 85 °C, and 66.3° in the second integrator's hold loop at ff, 1.32 V and −40 °C.
 
 At fs, 1.08 V and −40 °C, loop1's hold state got its operating point from ngspice's transient fallback, a
 point with the summing nodes far from vcmi and the OTA cut off, and so read no loop gain
