@@ -3,7 +3,7 @@
 .include cells/int1.spice
 * 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point
 .option method=gear reltol=5e-4 vntol=1e-7 abstol=1e-12 rshunt=1e10
-.param fclk=70.4meg period={1/fclk} vcm=0.6 vtest=0.5 vrefp=0.85 vrefn=0.35 first_cycle=3 step_at=0.15
+.param fclk=70.4meg period={1/fclk} vcm=0.6 vtest=0.5 vrefp=0.85 vrefn=0.35 first_cycle=6 step_at=0.15
 .csparam stop_time={(first_cycle+36.5)*period}
 
 vdda vdda 0 {vdd}
@@ -25,6 +25,12 @@ rclk clk_src clk 50
 vhold hold 0 pulse(0 1 {0.30*period} {0.04*period} {0.04*period} {0.02*period} {period})
 rhold hold 0 1k
 
+* The v2 step is a breakpoint, and Gear restarts small and at first order after it. Only the cycles with
+* the step took that restart, so v1's hold-phase tail was integrated differently there and read off by
+* about 1e-4 of v1's own level. This pulse gives every cycle the same breakpoints at step_at.
+vmark mark 0 pulse(0 1 {step_at*period} 100p 100p {period/2} {period})
+rmark mark 0 1k
+
 * input at vcm
 vin in_src 0 {vcm}
 rinp in_src inp 50
@@ -34,16 +40,18 @@ rinn in_src inn 50
 vrst rst_src 0 pwl(0 {vddd} {0.2*period} {vddd} {0.2*period+100p} 0)
 rrst rst_src reset 50
 
-* v2 at -V through cycle 1, whose transfer is left out while the integrator settles from reset, then
-* +V, +V, -V, -V for each code. The first transfer of each sign follows the other sign, so it shows
-* any memory of the T-network.
+* v2 at zero through cycle 4, then +V, +V, -V, -V for each code. The first transfer of each sign follows
+* the other sign, so it shows any memory of the T-network. The transfers at zero are in no class. Under
+* mismatch at slow_cold the first +V transfers that followed reset directly drifted by 10 uV a cycle.
 * v2 steps early in phi1, while B and M are held at vcmi, but its drawn wiring still couples into the
 * summing nodes. Code 0 gets a third +V transfer (vv2p_early, vv2n_early), whose difference from the
 * second gives that coupling, and the analysis takes it out of every transfer that ends with a step.
 vv2p v2p_train 0 pulse({vcm-vtest/2} {vcm+vtest/2} {(first_cycle+step_at)*period} 100p 100p {2*period-100p} {4*period} 8)
 vv2n v2n_train 0 pulse({vcm+vtest/2} {vcm-vtest/2} {(first_cycle+step_at)*period} 100p 100p {2*period-100p} {4*period} 8)
-vv2p_early v2p_src v2p_train pulse(0 {vtest} {(first_cycle-1+step_at)*period} 100p 100p {period-100p} {40*period} 1)
-vv2n_early v2n_src v2n_train pulse(0 {-vtest} {(first_cycle-1+step_at)*period} 100p 100p {period-100p} {40*period} 1)
+vv2p_early v2p_early v2p_train pulse(0 {vtest} {(first_cycle-1+step_at)*period} 100p 100p {period-100p} {40*period} 1)
+vv2n_early v2n_early v2n_train pulse(0 {-vtest} {(first_cycle-1+step_at)*period} 100p 100p {period-100p} {40*period} 1)
+vv2p_idle v2p_src v2p_early pwl(0 {vtest/2} {(first_cycle-1+step_at)*period} {vtest/2} {(first_cycle-1+step_at)*period+100p} 0)
+vv2n_idle v2n_src v2n_early pwl(0 {-vtest/2} {(first_cycle-1+step_at)*period} {-vtest/2} {(first_cycle-1+step_at)*period+100p} 0)
 rv2p v2p_src v2p 50
 rv2n v2n_src v2n 50
 

@@ -41,23 +41,24 @@ def integrate(time, increments, start):
     return output
 
 
-def charge_waves(rho=RHO, a1=0.25, reference=0.497, offset=4e-4, memory=None, start=0.2, cycles=39.5,
-                 coupling=0.0, third=True):
+def charge_waves(rho=RHO, a1=0.25, reference=0.497, offset=4e-4, memory=None, start=0.2, cycles=None,
+                 coupling=0.0, third=True, first=FIRST, idle=False):
     """Waves of a charge record in CHARGE_VECTORS order, made from the first integrator's loop equation.
 
     memory maps a cycle to an extra output step, as a branch that remembers the cycle before would give.
     coupling moves v1 by that many volts per volt of every v2 step, as the v2 wiring into C_I1 does.
-    third gives code 0 its third +V transfer, as in the bench.
+    third gives code 0 its third +V transfer, as in the bench. idle holds v2 at zero ahead of it.
     """
-    time = np.arange(0, cycles * PERIOD, STEP)
+    time = np.arange(0, (cycles or first + 36.5) * PERIOD, STEP)
     vtest = 0.5
-    last = FIRST + 36
-    codes = {cycle: 0 for cycle in range(last)} | {FIRST + cycle: cycle // 4 for cycle in range(32)}
-    drive = {cycle: -vtest for cycle in range(last)} | {FIRST + cycle: vtest if cycle % 4 < 2 else -vtest
-                                                         for cycle in range(32)}
+    last = first + 36
+    before = 0.0 if idle else -vtest
+    codes = {cycle: 0 for cycle in range(last)} | {first + cycle: cycle // 4 for cycle in range(32)}
+    drive = ({cycle: before for cycle in range(first - 1)} | {cycle: -vtest for cycle in range(first - 1, last)}
+             | {first + cycle: vtest if cycle % 4 < 2 else -vtest for cycle in range(32)})
     if third:
-        drive[FIRST - 1] = vtest
-    select = {cycle: 0 for cycle in range(last)} | {FIRST + 32: 1, FIRST + 33: -1, FIRST + 34: 1, FIRST + 35: -1}
+        drive[first - 1] = vtest
+    select = {cycle: 0 for cycle in range(last)} | {first + 32: 1, first + 33: -1, first + 34: 1, first + 35: -1}
 
     increments = {cycle: offset - a1 * select[cycle] * reference - rho[codes[cycle]] * a1 * drive[cycle]
                   + (memory or {}).get(cycle, 0) for cycle in range(last)}
@@ -67,7 +68,7 @@ def charge_waves(rho=RHO, a1=0.25, reference=0.497, offset=4e-4, memory=None, st
     bits = [held(time, {cycle: VDDD * (code >> bit & 1) for cycle, code in codes.items()}, 0, 0.02)
             for bit in (2, 1, 0)]
     reset = VDDD - ramp(time, 0.2 * PERIOD, VDDD)
-    v2 = held(time, drive, -vtest, STEP_AT)
+    v2 = held(time, drive, before, STEP_AT)
     v1 = integrate(time, increments, start) + coupling * (v2 + vtest)
     return time, [clock(time), reset, up, down, *bits, v2, v1, np.full(len(time), reference)]
 
@@ -130,6 +131,16 @@ def test_v2_coupling_stays_out_of_rho_and_spread(coupling):
 def test_memory_is_seen_beside_v2_coupling():
     result = charge_result(transfers_of(*charge_waves(coupling=2.5e-4, memory={FIRST + 8: 10e-6})))
     assert result.spread_pct == pytest.approx(100 * 10e-6 / resonator_signal(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("coupling", [2.5e-4, -2.5e-4])
+def test_transfers_at_zero_are_in_no_class(coupling):
+    transfers = transfers_of(*charge_waves(first=6, idle=True, coupling=coupling, memory={3: 40e-6, 4: -30e-6}))
+    assert [transfer.drive for transfer in transfers[:3]] == pytest.approx([0, 0, 0], abs=1e-9)
+    result = charge_result(transfers)
+    np.testing.assert_allclose(result.rho, RHO, rtol=1e-6)
+    assert result.spread_pct == pytest.approx(0, abs=1e-6)
+    assert result.direct == pytest.approx(-coupling / 0.25, rel=1e-4)
 
 
 def test_coupling_without_a_third_transfer_fails():
