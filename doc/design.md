@@ -75,6 +75,23 @@ gives the coupling per volt, and the analysis takes it out of every transfer tha
 bench prints it as rho_direct, in units of ρ. On the drawn int1_sc it reads −0.00100 at typical, about
 3.5 % of ρ, and on the schematic it is nil (doc/failures/charge-spread-extracted-v2.md).
 
+The step itself is a breakpoint of the simulation, and Gear restarts with small first-order steps after one.
+Only the cycles with a step took that restart, so v1's tail from the second integrator's sampling kick was
+integrated differently there, by about 1e-4 of v1's own level. A pulse on a node of its own now gives every
+cycle the same breakpoints, and v2 rests at zero for the first cycles after reset
+(doc/failures/charge-spread-step-breakpoint.md). Under mismatch the OTA's offset walks v1 by 1 mV to 2 mV a
+cycle, so what remains of that error still reads up to 0.47 % at the seeds where v1 goes furthest (row
+trim_spread, pending).
+
+The trim bench (snotrim/trimbench.py, bench trim) runs the charge deck and a short transfer of the second
+integrator (benches/int2_transfer.sp) at each corner and seed. It prints ρ at every code, a1, a2 and the
+effective a1·a2, then ρ/2 and ρ·a1·a2 at every code (g1_codeN and g1_effective_codeN), the spread, and
+g1_untrimmed_pct at code 4, the MSB alone, which is the untrimmed part. The summing switches were narrowed
+from 24 µm to 8 µm, because part of their charge reached the summing node by DAC level as they opened and
+made a1 follow vddd (doc/failures/a1-corner-spread.md). On the drawn cells the effective a1·a2 then averages
++0.235 % at typical, +0.231 % at slow_cold and −0.250 % at fast_hot over 8 seeds (runs/trim.txt, extracted),
+inside the ±0.3 % of row a1a2_effective. The centre of those three is −0.008 %, so C_I2 was not scaled again.
+
 ## Second integrator (int2_sc)
 
 C_S2 is 200 fF a side in four 50 fF plates and C_I2 is 100 fF, so a2 = 2. All four plates sample v1 in φ1. In
@@ -143,12 +160,16 @@ input pair for the speed, and its 0.2 V step settles to 0.23 % at slow_cold (run
 pair also keeps its tail out of the triode region at 1.08 V, which would otherwise move its output common
 mode by 20 mV at slow_cold and 85 °C. doc/failures/loop-margin-bias-cell.md lists the sizes that were tried.
 
-| Loop bench, bias from the bias cell | Worst over the corners at −40 °C, 27 °C and 85 °C |
+| Loop bench, bias from the bias cell, schematic | Worst over the corners at −40 °C, 27 °C and 85 °C |
 |---|---|
-| loop1, integration loop | 74.9° (fast_hot, −40 °C) |
-| loop1, hold loop | 65.0° (fast_hot, −40 °C) |
+| loop1, integration loop | 74.1° (fast_hot, −40 °C) |
+| loop1, hold loop | 64.3° (fast_hot, −40 °C) |
 | loop1, DC gain | 65.1 dB (slow_cold, 85 °C) |
-| loop2, worst of integration, hold and reset loops | 66.3° (hold, fast_hot, −40 °C) |
+| loop2, worst of integration, hold and reset loops | 65.5° (hold, fast_hot, −40 °C) |
+
+The figures are from `signoff sim signoff/snotrim.toml loop1` and `loop2` on the schematic at the three corners
+and both temperature ends. The margins at fast_hot were run again after the reset shorts were widened, and the
+DC gain is from the run before. The drawn cells' figures are under Layout.
 
 The cell brings the break between its output stage and its CMFB out as pins. outp and outn are the
 output-stage drains and senp and senn the CMFB's sense inputs. The wrappers join them, and loop1 and loop2
