@@ -37,6 +37,11 @@ vtrim trim_src 0 pwl(0 0 {ramp} {vddd})
 rtrim1 trim_src trim1 50
 rtrim0 trim_src trim0 50
 rtrim2 0 trim2 50
+* Tester pin loads on the static trim inputs. Without them trim2 held only the drawn wiring's coupling, and
+* the fast_hot start at -40 C stopped on a timestep too small at that node.
+ctrim2 trim2 0 1p
+ctrim1 trim1 0 1p
+ctrim0 trim0 0 1p
 cdout1 dout1 0 20f
 cdout0 dout0 0 20f
 
