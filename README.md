@@ -53,7 +53,10 @@ first integrator, and its ota and int1_sc were simulated from their extracted la
 name the other blocks as simulated from SPICE). bias_startup and cmfb_startup gave no figure in that run:
 the start-up transient at fast_hot and −40 °C stopped on "timestep too small" at the trim2 pin, and
 signoff/int1.toml did not run, because `make ci` stops at the first configuration that fails. The
-start-up bench now loads its static trim pins with 1 pF each (doc/failures/startup-trim-pin.md). The
+start-up bench now loads its static trim pins with 1 pF each (doc/failures/startup-trim-pin.md), and a
+single run at that point then reads 18.6 µA and 1.27 µs. `signoff run signoff/int1.toml` ran afterwards,
+outside CI (runs/int1.txt): DRC, LVS, extraction and its planted fault pass, and its four rows read inside
+their limits but count as schematic, because their benches hold blocks that are not drawn (signoff/pending). The
 schematic figures of the earlier CI run were 12.2 µA to 30.9 µA (bias_startup) and 1.60 µs (cmfb_startup).
 
 The tone row's 48.08 dB leaves 0.08 dB. It comes from one 1,024-sample record, whose SNDR moves by a few dB

@@ -20,4 +20,5 @@ Each trim pin gets 1 pF to ground in the bench, the load of a tester's driver.
 ## Run
 
 `signoff sim signoff/snotrim.toml startup --corner fast_hot --at temp=-40` after the change (extracted ota
-and int1_sc).
+and int1_sc): the run completes, with 18.6 µA of bias (bias_startup, 5 µA to 50 µA) and the common mode
+ready at 1.27 µs (cmfb_startup, at most 2 µs). The other corners were not run again.
