@@ -60,19 +60,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout_png
 layout: build/layout/int1_sc.gds build/layout/ota.gds
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+# Magic writes rppd resistors without their EXTBlock layer, which the kit's decks need; extblock.py adds it
+# and leaves a GDS without rppd untouched
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && LAYOUT_GDS=$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	! grep -n 'Error' build/layout/$*.log
-	test -s $@
-
-# Magic writes the OTA's rppd resistors without their EXTBlock layer, which the kit's decks need
-build/layout/ota.gds: layout/ota.tcl layout/draw.tcl layout/extblock.py
-	mkdir -p build/layout
-	rm -f $@
-	cd build/layout && LAYOUT_GDS=ota.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > ota.log 2>&1
-	! grep -n 'Error' build/layout/ota.log
 	test -s $@
 	klayout -zz -r layout/extblock.py -rd gds=$@
 

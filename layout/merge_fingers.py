@@ -1,7 +1,7 @@
 """Merge the fingers of each extracted MOS into one multi-finger device, as the schematic draws it.
 
 Magic writes every finger as a device of its own, so the drawn OTA simulates 261 MOS where its schematic has
-46. Fingers in parallel (same model, gate, bulk, length and finger width, on the same pair of nets) become one
+54. Fingers in parallel (same model, gate, bulk, length and finger width, on the same pair of nets) become one
 device with w and the junction areas summed and ng counted, which is how the schematic and the kit's mismatch
 model size it. Capacitors, resistors and every other line pass through unchanged.
 """
