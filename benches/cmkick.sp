@@ -3,7 +3,9 @@
 .include cells/int1.spice
 .include cells/int2.spice
 * 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point
-.option method=gear reltol=1e-4 rshunt=1e10
+* reltol 1e-3: the row counts cycles against a 5 mV band, and against 1e-4 the kick's peaks moved by 1.4 mV
+* and the count not at all, at 55 % of the CPU (signoff sim of cmkick at slow_cold, -40 C)
+.option method=gear reltol=1e-3 rshunt=1e10
 .param fclk=70.4meg period={1/fclk} held=12 kick={36*period+0.5n} vcm=0.6
 
 * supplies and references

@@ -1,15 +1,13 @@
 * int1_rho: resonator-to-DAC charge ratio of the first integrator's network, summing nodes held
 
-* This is a charge meter of the drawn network alone. The OTA is not drawn yet, so the bench holds both
-* summing nodes at 0.3 vdda through 50 ohm and integrates the charge that each transfer moves into
-* them. Per trim code, after reset: one transfer with the DAC up and one down, v2 at zero, then two
-* transfers with v2 at +0.5 V and two at -0.5 V. The second transfer of each pair is measured, and
-* offsets and clock feedthrough cancel in the differences. rho is the resonator's charge per volt over
-* the DAC branch's. all_codes = 1 runs every code instead of 0, 3, 4 and 7.
+* This is a charge meter of the drawn network alone. The bench holds both summing nodes at 0.3 vdda
+* through 50 ohm and integrates the charge that each transfer moves into them, and it drives every
+* switch gate itself: the phases, vcmi and the gate logic of int1_drive are ideal sources here, so
+* int1_sc is the deck's only cell and, from its layout, the only drawn one. Per trim code, after reset:
+* one transfer with the DAC up and one down, v2 at zero, then two transfers with v2 at +0.5 V and two at
+* -0.5 V. The second transfer of each pair is measured, and offsets and clock feedthrough cancel in the
+* differences. rho is the resonator's charge per volt over the DAC branch's. all_codes = 1 runs every code instead of 0, 3, 4 and 7.
 
-.include cells/int1_drive.spice
-.include cells/clkgen.spice
-.include cells/vcmgen.spice
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-12 rshunt=1e10
 .param fclk=70.4meg period={1/fclk} vcm=0.6 vtest=0.5 code=0 all_codes=0
 
@@ -21,8 +19,6 @@ rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
 crefp vrefp 0 100p
 crefn vrefn 0 100p
-vclk clk_src 0 pulse(0 {vddd} 0 100p 100p {period/2-100p} {period})
-rclk clk_src clk 50
 
 * input at vcm
 vin in_src 0 {vcm}
@@ -65,11 +61,38 @@ vout out_src 0 {vcm}
 routp out_src outp 50
 routn out_src outn 50
 
-* blocks
-xclk vddd 0 clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch clkgen
-xvcm vdda 0 vcmi vcmgen
-xdrive vddd 0 phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0
-+ phi2_run gpah_b gpal gpbh_b gpbl gnah_b gnal gnbh_b gnbl reset_b trim2_b trim1_b trim0_b int1_drive
+* Phases as the clock generator makes them: phi1 in the first half of each period and phi2 in the second,
+* 0.6 ns apart, the delayed phases 0.3 ns behind at both edges. The edges take 50 ps.
+vphi1 phi1 0 pulse(0 {vddd} 0.25n 50p 50p {period/2-0.65n} {period})
+vphi1d phi1d 0 pulse(0 {vddd} 0.55n 50p 50p {period/2-0.65n} {period})
+vphi2 phi2 0 pulse(0 {vddd} {period/2+0.25n} 50p 50p {period/2-0.65n} {period})
+vphi2d phi2d 0 pulse(0 {vddd} {period/2+0.55n} 50p 50p {period/2-0.65n} {period})
+bphi1d_b phi1d_b 0 v = {vddd} - v(phi1d)
+bphi2d_b phi2d_b 0 v = {vddd} - v(phi2d)
+
+* vcmi from an ideal source through 50 ohm, decoupled as vcmgen is (3.76 pF)
+vvcmi vcmi_src 0 {0.3*vdd}
+rvcmi vcmi_src vcmi 50
+cvcmi vcmi 0 3.76p
+
+* The gate logic of int1_drive as products of levels scaled to 0..1. up, down, reset and the trim bits
+* change only while phi2d is low, so every gate edge is a phase edge. p side: plate a high unless down,
+* b high on up; n side: a high unless up, b high on down. The summing switches stay open in reset.
+bgpah gpah_b 0 v = {vddd}*(1 - v(phi2d)/{vddd}*(1 - v(down)/{vddd}))
+bgpal gpal 0 v = {vddd}*(v(phi2d)/{vddd})*(v(down)/{vddd})
+bgpbh gpbh_b 0 v = {vddd}*(1 - v(phi2d)/{vddd}*v(up)/{vddd})
+bgpbl gpbl 0 v = {vddd}*(v(phi2d)/{vddd})*(1 - v(up)/{vddd})
+bgnah gnah_b 0 v = {vddd}*(1 - v(phi2d)/{vddd}*(1 - v(up)/{vddd}))
+bgnal gnal 0 v = {vddd}*(v(phi2d)/{vddd})*(v(up)/{vddd})
+bgnbh gnbh_b 0 v = {vddd}*(1 - v(phi2d)/{vddd}*v(down)/{vddd})
+bgnbl gnbl 0 v = {vddd}*(v(phi2d)/{vddd})*(1 - v(down)/{vddd})
+brun phi2_run 0 v = {vddd}*(v(phi2)/{vddd})*(1 - v(reset)/{vddd})
+breset_b reset_b 0 v = {vddd} - v(reset)
+btrim2_b trim2_b 0 v = {vddd} - v(trim2)
+btrim1_b trim1_b 0 v = {vddd} - v(trim1)
+btrim0_b trim0_b 0 v = {vddd} - v(trim0)
+
+* the drawn network
 xnet vdda 0 inp inn sump sumn outp outn v2p v2n vrefp vrefn vcmi
 + phi1 phi1d phi1d_b phi2_run phi2d phi2d_b gpah_b gpal gpbh_b gpbl gnah_b gnal gnbh_b gnbl
 + reset reset_b trim2 trim2_b trim1 trim1_b trim0 trim0_b int1_sc

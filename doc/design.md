@@ -267,7 +267,23 @@ resonator branch with the DAC branch's. Its meters integrate each summing node's
 simulation and start from zero, and v2 steps only in φ1 of a transfer that is not measured. On ideal
 stand-ins of known rho (tests/test_rho_bench.py) it reads within 0.1 %. CI runs codes 0, 3, 4 and 7 at
 each corner. `make int1_rho` runs every code at the three corners, extracted and on the schematic, into
-runs/int1_rho.txt and runs/int1_rho_schematic.txt, and the table comes from there.
+runs/int1_rho.txt and runs/int1_rho_schematic.txt, and the table below comes from there. Those records were
+made while the bench still drove the gates through int1_drive and took its phases from clkgen and vcmi
+from vcmgen.
+
+The bench now drives every gate itself, so that int1_sc is the only cell in its deck and signoff judges row
+rho_trim_reach on the drawn cell: ideal phases with clkgen's timing (0.6 ns apart, the delayed phases
+0.3 ns behind), vcmi from a source through 50 Ω with vcmgen's 3.76 pF, and int1_drive's logic as products of
+levels. At typical (signoff sim of int1_rho, extracted int1_sc) it reads code 0 at 0.02782, code 3 at
+0.02589, code 4 at 0.02532 and code 7 at 0.02381, rho_trim_reach 47.4 %, where the deck with int1_drive
+read 55.0 %. The resonator branch reads the same in both (0.02782 × 127.58 fF against 0.02818 × 125.94 fF);
+the DAC branch reads 127.58 fF a side with the ideal gates and 126.05 fF with int1_drive's gates on the
+same ideal phases (a diagnostic run of that deck in a scratch folder, 55.2 %). So the 1.3 % lies in how the
+DAC plates' gates are driven, and the run did not find which edge makes it. vcmi's source impedance plays no
+part: with vcmgen's 23.7 kΩ in place of 50 Ω the figures did not move in the fourth digit. The trim bench
+keeps int1_drive, as the modulator has it, and reads the design value between codes 3 and 4 (README, "Trim
+codes"), so the production trim follows the real gates, and this row only checks that the drawn network
+reaches the design value with a code to spare at each end.
 
 | int1_rho, rho | typical | slow_cold | fast_hot | typical, schematic | slow_cold, schematic | fast_hot, schematic |
 |---|---|---|---|---|---|---|
