@@ -196,8 +196,11 @@ The first whole circuit was reviewed from its netlists and waveforms, on the sch
      - medium
      - M is the top plate of every resonator unit, wired alike on both sides, and C3 was sized again
        from the extracted charge meter, so that the design ρ lies between codes 3 and 4.
-     - Row rho_trim_reach in signoff/int1.toml (extracted int1_sc), and the trim bench on the
-       extracted int1_sc.
+     - Row rho_trim_reach in signoff/int1.toml, on the extracted int1_sc alone (its charge meter
+       drives the gates itself), and the trim bench on the extracted int1_sc, which puts the
+       design ρ between codes 3 and 4 at every corner. With ideal gate logic the meter reads the
+       DAC branch 1.3 % larger than with int1_drive's gates and the design ρ just above code 3's
+       (doc/design.md, "Layout").
    * - 23
      - Static common-mode margins misread the switched-capacitor CMFB, and loop_post stopped when
        the static common-mode loop was not negative feedback.
