@@ -26,13 +26,16 @@ each finding.
 
 The tables give each row with its worst figure over the corners, temperatures and seeds that the row
 names, its margin to the limit and the netlist it ran on, from the CI run of a fresh clone (runs/ci.txt).
-runs/ci-values.csv is a copy of the figures table that `signoff run` wrote there. "extracted ota, int1_sc" means that those two came from their layouts and every other block from its
-schematic. Rows of the project's own are marked (ours), and signoff/pending lists every row that is not
-met, with its reason.
+runs/ci-values.csv and runs/ci-values-int1.csv are copies of the figures tables that `signoff run` wrote
+for the two configurations. "extracted ota, int1_sc" means that those two came from their layouts and every
+other block from its schematic. Rows of the project's own are marked (ours), and signoff/pending lists every
+row that is not met, with its reason.
+
+signoff/snotrim.toml, the whole modulator and its blocks:
 
 | Row | Limit | Worst figure | At | Margin | Source |
 |---|---|---|---|---|---|
-| g1_untrimmed (stretch) | none (printed) | −2.54 % | slow_cold sample 3 |  | extracted ota, int1_sc |
+| g1_untrimmed (stretch) | none (printed) | −2.54 % to +0.15 % | slow_cold sample 3, fast_hot sample 8 |  | extracted ota, int1_sc |
 | ota_dc_gain | ≥ 60 dB | 65.69 dB | fast_hot | +5.69 dB | extracted ota, int1_sc |
 | ota_phase_margin | ≥ 60 deg | 77.91 deg | fast_hot | +17.9 deg | extracted ota, int1_sc |
 | int1_settling | ≤ 0.5 % | 0.3453 % | slow_cold temp=-40 | +0.155 % | extracted ota, int1_sc |
@@ -40,27 +43,38 @@ met, with its reason.
 | tone_sndr_typical | ≥ 48 dB | 48.08 dB | typical | +0.076 dB | extracted ota, int1_sc |
 | analog_power | ≤ 6 mW | 2.373 mW | typical | +3.63 mW | extracted ota, int1_sc |
 | ota2_phase_margin | ≥ 60 deg | 68.25 deg | fast_hot | +8.25 deg | extracted ota, int1_sc |
+| bias_startup | 5 to 50 µA | 12.17 µA to 30.90 µA | slow_cold temp=-40, fast_hot temp=85 | +7.17 µA | extracted ota, int1_sc |
+| cmfb_startup | ≤ 2 µs | 1.600 µs | slow_cold temp=85 | +0.40 µs | extracted ota, int1_sc |
 | charge_spread (ours) | ≤ 0.2 % | 0.1528 % | slow_cold | +0.0472 % | extracted ota, int1_sc |
-| trim_spread (ours) | ≤ 0.2 % | 0.4705 % | slow_cold sample 8 | -0.271 % | extracted ota, int1_sc |
-| a1a2_effective (ours) | -0.3 to 0.3 % | -0.2511 % | fast_hot, mean of 8 samples | +0.0489 % | extracted ota, int1_sc |
+| trim_spread (ours) | ≤ 0.2 % | 0.4705 % | slow_cold sample 8 | −0.271 % (unmet) | extracted ota, int1_sc |
+| a1a2_effective (ours) | −0.3 to 0.3 % | −0.2511 % to +0.2344 % | fast_hot and typical, mean of 8 samples | +0.0489 % | extracted ota, int1_sc |
 | ota_phase_margin_fast_ends (ours) | ≥ 60 deg | 74.74 deg | fast_hot temp=-40 | +14.7 deg | extracted ota, int1_sc |
 | ota_hold_margin (ours) | ≥ 60 deg | 68.65 deg | fast_hot | +8.65 deg | extracted ota, int1_sc |
-| reset_residual (ours) | ≤ 20 mV | 6.679 mV | typical sample 7 | +13.3 mV | extracted ota, int1_sc |
-| cmfb_kick_recovery (ours) | ≤ 3 cycles | 0 cycles | slow_cold temp=-40 | +3 cycles | extracted ota, int1_sc |
+| reset_residual (ours) | ≤ 20 mV | 6.672 mV | typical sample 7 | +13.3 mV | extracted ota, int1_sc |
+| cmfb_kick_recovery (ours) | ≤ 3 cycles | 0 cycles | slow_cold temp=-40 and 85 | +3 cycles | extracted ota, int1_sc |
 
-signoff labels every figure of this configuration "schematic". The benches of every row above hold the
-first integrator, and its ota and int1_sc were simulated from their extracted layouts (the run's notes
-name the other blocks as simulated from SPICE). bias_startup and cmfb_startup gave no figure in that run:
-the start-up transient at fast_hot and −40 °C stopped on "timestep too small" at the trim2 pin, and
-signoff/int1.toml did not run, because `make ci` stops at the first configuration that fails. The
-start-up bench now loads its static trim pins with 1 pF each (doc/failures/startup-trim-pin.md), and a
-single run at that point then reads 18.6 µA and 1.27 µs. `signoff run signoff/int1.toml` ran afterwards,
-outside CI (runs/int1.txt): DRC, LVS, extraction and its planted fault pass, and its four rows read inside
-their limits but count as schematic, because their benches hold blocks that are not drawn (signoff/pending). The
-schematic figures of the earlier CI run were 12.2 µA to 30.9 µA (bias_startup) and 1.60 µs (cmfb_startup).
+signoff/int1.toml, the drawn first integrator (its own rows, ours):
+
+| Row | Limit | Worst figure | At | Margin | Source |
+|---|---|---|---|---|---|
+| rho_trim_reach | 14.3 to 85.7 % | 43.7 % to 52.8 % | slow_cold, fast_hot | +29.4 % | extracted int1_sc alone |
+| drawn_dc_gain | ≥ 60 dB | 65.68 dB | fast_hot | +5.68 dB | extracted ota (per finger), int1_sc; counted as schematic |
+| drawn_phase_margin | ≥ 60 deg | 73.15 deg | fast_hot | +13.2 deg | extracted ota (per finger), int1_sc; counted as schematic |
+| drawn_hold_margin | ≥ 60 deg | 63.92 deg | fast_hot | +3.92 deg | extracted ota (per finger), int1_sc; counted as schematic |
+
+signoff labels every figure of signoff/snotrim.toml "schematic", because each bench holds blocks that are not
+drawn; ota and int1_sc in them were simulated from their extracted layouts (the run's notes name the other
+blocks as simulated from SPICE). In signoff/int1.toml the charge meter of rho_trim_reach holds int1_sc alone
+and drives its gates itself, so signoff counts that row as met on the layout. The three drawn_* rows read
+inside their limits, but loop1 also holds bias, int1_drive, ota2, int2_sc and the comparators, so signoff
+counts them as schematic and they stand in signoff/pending. Both configurations end SIGNOFF OPEN: everything
+that fails is on the pending list.
 
 The tone row's 48.08 dB leaves 0.08 dB. It comes from one 1,024-sample record, whose SNDR moves by a few dB
-with small circuit changes (54.7 dB on the schematic in the earlier CI run, 52.9 dB for the ideal loop).
+with small circuit changes (54.7 dB on the schematic in an earlier CI run, 52.9 dB for the ideal loop).
+trim_spread is unmet after three recorded attempts (doc/failures/charge-spread-extracted-v2.md,
+doc/failures/charge-spread-step-breakpoint.md, doc/failures/charge-spread-read-instant.md) and stays
+printed as unmet with its best figure.
 
 The main configuration simulates the OTA with its extracted fingers merged into the schematic's
 multi-finger devices, which reads about 4.7° more phase margin at fast_hot than Magic's per-finger netlist
@@ -68,15 +82,25 @@ multi-finger devices, which reads about 4.7° more phase margin at fast_hot than
 per-finger netlist. The rows of the model, the trim search, the logic and the flow print nothing, because
 those parts are not built.
 
+The crossings of the ranges (`make crossed`, runs/crossed.txt, outside CI, on the extracted ota and int1_sc)
+ran each block's shortest bench at ss 1.08 V 85 °C, ff 1.32 V −40 °C, ff 1.08 V 85 °C, sf and fs at 1.08 V
+−40 °C, ss with bcs passives and ff with wcs passives. Every row that those benches measure met there, the
+least figures being ota_dc_gain 62.15 dB (ff 1.08 V 85 °C), ota_hold_margin 64.21 deg and
+ota2_phase_margin 64.98 deg (ff 1.32 V −40 °C) and int1_settling 0.345 %. ctrl's 232 checks passed at every
+crossing, and the comparators, clock generator, bias and vcmgen printed all their figures, with no failed
+measure. An earlier run on
+the schematic failed twice, both times in a bench (doc/failures/loop-hold-op-fs-cold.md,
+doc/failures/comparator-step-beyond-band.md).
+
 ## Layout
 
 | int1_sc, 25,324 µm² | ota, 8,902 µm² |
 |---|---|
 | ![int1_sc](doc/layout-int1_sc.png) | ![ota](doc/layout-ota.png) |
 
-Both cells pass the kit's KLayout DRC with no violation and match their schematics in LVS
-(`signoff run signoff/int1.toml --only lock,drc,lvs,pex,lef`, run outside CI on the layouts as they are
-committed, because the last CI run stopped before int1.toml). int1_sc holds C_S1 and C_I1 in one common-centroid array of 62.5 fF units and the
+Both cells pass the kit's KLayout DRC with no violation and match their schematics in LVS, and the planted
+layout fault (tests/faults/trim_drop_column.patch, the one-unit trim drop put in the two-unit drop's column) fails LVS, in
+signoff/int1.toml of the CI run (runs/ci.txt). int1_sc holds C_S1 and C_I1 in one common-centroid array of 62.5 fF units and the
 resonator's 4 fF units (C1, C2, C3 and the trim of both sides) in a second one, each ringed by dummies. The
 OTA's input pair is a cross-quad in its own well, and the Miller capacitors sit beside it so that the
 first-stage outputs stay short. `make layout` builds the GDS into build/layout from the scripts, and
@@ -108,8 +132,8 @@ at fast_hot.
 
 The trim bench also prints ρ/2 and ρ·a1·a2 at every code (g1_codeN, g1_effective_codeN). The search that
 picks a code from the modulator's spectra comes with the model, so sndr_trimmed and g1_trimmed_error print
-nothing yet. A trim-bench run took 3.7 CPU-minutes on average in CI (3.2 for the charge deck, 0.5 for the
-second integrator's transfer), over the 3 that the plan budgets.
+nothing yet. A trim-bench run took 4.2 CPU-minutes on average in that CI run (3.6 for the charge deck, 0.6 for the
+second integrator's transfer, with eight runs sharing the machine), over the 3 that the plan budgets.
 
 ## Running it
 
@@ -122,7 +146,10 @@ the typical corner, and then every test and the sign-off:
 `make setup` installs the Python packages that the project imports into build/venv. `make tone` runs the
 tone bench at typical and prints its SNDR and power. `make ci` is the test command that `.ci/run` calls: the
 unit tests, the layouts and the OTA's merged extraction, then `signoff run signoff/snotrim.toml` and
-`signoff run signoff/int1.toml`, whole. The last CI run of a fresh clone took 88 minutes of wall time and 349 CPU-minutes on 8 cores (runs/ci.txt, from the shell's time of the whole run), with the spec stage at 84 minutes, of which the tone run about 74, and the fault stage at 3 minutes. It stopped with SIGNOFF FAIL (see Results).
+`signoff run signoff/int1.toml`, whole. The last CI run of a fresh clone took 100 minutes of wall time and 380 CPU-minutes on 8 cores
+(runs/ci.txt, from the shell's time of the whole run, with nothing else on the machine), with the spec stage at
+92 minutes, of which the tone run 76, and the fault stages at 3 minutes and 14 s. Both configurations ended
+SIGNOFF OPEN. The run is 20 CPU-minutes over the 360 that the plan budgets (signoff/pending, ci-time).
 
 The project needs these tools, which the machine image provides: ngspice, xschem, Magic, KLayout, the IHP
 SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run` builds nothing. It simulates

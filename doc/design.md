@@ -392,8 +392,8 @@ conservative ones, and signoff/int1.toml judges its rows on them.
 Beyond the three locked corners, `make crossed` runs each block's shortest bench once at crossings of the
 ranges (ss at 1.08 V and 85 °C, ff at 1.32 V and −40 °C, ff at 1.08 V and 85 °C, sf and fs at 1.08 V and
 −40 °C, and ss and ff with the opposite passives), from benches/crossed.toml, and records runs/crossed.txt.
-It stays out of CI. The first record (runs/crossed.txt, schematic, before the summing switches were narrowed
-and the reset shorts widened) had two failures, and both were the benches'. Everything else held there. The
+It stays out of CI. The first record (an earlier version of runs/crossed.txt, schematic, before the summing
+switches were narrowed and the reset shorts widened) had two failures, and both were the benches'. Everything else held there. The
 least margins were 62.0 dB of DC gain at ff, 1.08 V and 85 °C, a settling error of 0.48 % with ss and bcs
 passives at 85 °C, and 66.3° in the second integrator's hold loop at ff, 1.32 V and −40 °C.
 
@@ -416,6 +416,25 @@ The figures below come from `signoff sim benches/crossed.toml loop1 --corner fs_
 Neither case is kept as a row. fs is no locked corner, and the check in loop1 catches the same fallback at
 every corner where CI runs it. The comparator's figures have no row, and its bench is characterisation
 that runs from make targets only.
+
+The crossings ran again on the drawn cells, with ota and int1_sc from their extracted layouts and the other
+blocks from their schematics (runs/crossed.txt as committed, `make crossed JOBS=4`). Nothing failed. Each
+crossing that holds a row's temperature ends ran at both; in the table are the least figures and where they
+fell.
+
+| Crossings, extracted ota and int1_sc | Least figure | At |
+|---|---|---|
+| ota_dc_gain (loop1 gain_db) | 62.15 dB | ff, 1.08 V, 85 °C |
+| ota_phase_margin (loop1 pm_deg) | 74.74° | ff, 1.32 V, −40 °C |
+| ota_hold_margin (loop1 pm_hold_deg) | 64.21° | ff, 1.32 V, −40 °C |
+| ota2_phase_margin (loop2) | 64.98° | ff, 1.32 V, −40 °C |
+| int1_settling (largest error) | 0.345 % | ss, 1.08 V, −40 °C (the slow_cold corner itself) |
+| int2 settling (settle2, largest error) | 0.238 % | ss, 1.08 V, 85 °C |
+| ctrl | 0 failures of 232 checks | every crossing |
+| bias reference current | 14.2 µA to 28.8 µA | fs 1.08 V −40 °C, ff 1.08 V 85 °C |
+
+The settling error with ss and bcs passives at 85 °C is 0.12 % now, against the 0.48 % of the schematic
+record, and the second integrator's hold loop at ff, 1.32 V and −40 °C reads 64.98° against 66.3°.
 
 ## What is not built yet
 
