@@ -6,7 +6,8 @@
 * int1_sc is the deck's only cell and, from its layout, the only drawn one. Per trim code, after reset:
 * one transfer with the DAC up and one down, v2 at zero, then two transfers with v2 at +0.5 V and two at
 * -0.5 V. The second transfer of each pair is measured, and offsets and clock feedthrough cancel in the
-* differences. rho is the resonator's charge per volt over the DAC branch's. all_codes = 1 runs every code instead of 0, 3, 4 and 7.
+* differences. rho is the resonator's charge per volt over the DAC branch's. all_codes = 1 runs every
+* code instead of 0, 3, 4 and 7.
 
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-12 rshunt=1e10
 .param fclk=70.4meg period={1/fclk} vcm=0.6 vtest=0.5 code=0 all_codes=0

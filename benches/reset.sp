@@ -3,8 +3,8 @@
 .include cells/int1.spice
 .include cells/int2.spice
 * 10 Gohm on every node gives the switched-capacitor nodes a DC level for the operating point
-* reltol 1e-3: the row reads millivolts, and against 1e-4 its least and worst seeds moved by 0.01 mV at most, at half the
-* CPU (signoff sim of reset at typical, 8 seeds)
+* reltol 1e-3: the row reads millivolts, and against 1e-4 its least and worst seeds moved by 0.01 mV at
+* most, at half the CPU (signoff sim of reset at typical, 8 seeds)
 .option method=gear reltol=1e-3 rshunt=1e10
 .param fclk=70.4meg period={1/fclk} held=16 release={held*period+0.2n} vcm=0.6
 

@@ -1,42 +1,10 @@
-* rho_standin: ideal stand-ins for the cells around benches/int1_rho.sp, with a known rho
+* rho_standin: an ideal stand-in for int1_sc, the only cell in benches/int1_rho.sp, with a known rho
+* (the bench drives the phases, vcmi and the gates itself)
 
 * The network has the switching of int1_sc, with ideal switches and capacitors. Its rho at trim code k
 * is c1*c2/(c1 + c2 + c3 + k*4f)/cs. polarity = -1 samples the wrong second-integrator output.
 .param vdd=1.2 vddd=1.2 cs=250f c1=32f c2=32f c3=76f polarity=1 stuck=0
 .model son sw vt=0.6 vh=0 ron=50 roff=1e13
-
-.subckt clkgen vddd vss clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch
-vphi1 phi1 vss pulse(0 {vddd} 0.25n 50p 50p {period/2-0.6n} {period})
-vphi1d phi1d vss pulse(0 {vddd} 0.25n 50p 50p {period/2-0.45n} {period})
-vphi2 phi2 vss pulse(0 {vddd} {period/2+0.25n} 50p 50p {period/2-0.6n} {period})
-vphi2d phi2d vss pulse(0 {vddd} {period/2+0.25n} 50p 50p {period/2-0.45n} {period})
-bphi1_b phi1_b vss v = {vddd} - v(phi1, vss)
-bphi1d_b phi1d_b vss v = {vddd} - v(phi1d, vss)
-bphi2_b phi2_b vss v = {vddd} - v(phi2, vss)
-bphi2d_b phi2d_b vss v = {vddd} - v(phi2d, vss)
-rlatch latch vss 1meg
-.ends clkgen
-
-.subckt vcmgen vdda vss vcmi
-vvcmi vcmi vss {0.3*vdd}
-.ends vcmgen
-
-.subckt int1_drive vddd vss phi2_b phi2d phi2d_b up down reset trim2 trim1 trim0
-+ phi2_run gpah_b gpal gpbh_b gpbl gnah_b gnal gnbh_b gnbl reset_b trim2_b trim1_b trim0_b
-bgpah gpah_b vss v = {vddd} * (1 - (v(phi2d) > 0.6) * (v(down) < 0.6))
-bgpal gpal vss v = {vddd} * (v(phi2d_b) < 0.6) * (v(down) > 0.6)
-bgpbh gpbh_b vss v = {vddd} * (1 - (v(phi2d) > 0.6) * (v(up) > 0.6))
-bgpbl gpbl vss v = {vddd} * (v(phi2d_b) < 0.6) * (v(up) < 0.6)
-bgnah gnah_b vss v = {vddd} * (1 - (v(phi2d) > 0.6) * (v(up) < 0.6))
-bgnal gnal vss v = {vddd} * (v(phi2d_b) < 0.6) * (v(up) > 0.6)
-bgnbh gnbh_b vss v = {vddd} * (1 - (v(phi2d) > 0.6) * (v(down) > 0.6))
-bgnbl gnbl vss v = {vddd} * (v(phi2d_b) < 0.6) * (v(down) < 0.6)
-bt0 trim0_b vss v = {vddd} * (v(trim0) < 0.6)
-bt1 trim1_b vss v = {vddd} * (v(trim1) < 0.6)
-bt2 trim2_b vss v = {vddd} * (v(trim2) < 0.6)
-breset reset_b vss v = {vddd} * (v(reset) < 0.6)
-brun phi2_run vss v = {vddd} * (v(phi2_b) < 0.6) * (v(reset) < 0.6)
-.ends int1_drive
 
 * one side: sampling halves, DAC plates, T-network with trim; active-low gates switch against vdda.
 * stuck = 1 leaves every trim capacitor floating, as if the bits never reached the switches.
