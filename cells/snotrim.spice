@@ -15,7 +15,7 @@ xint1 vdda vddd vss inp inn v1p v1n v2p v2n vrefp vrefn vcmi ibias1
 xint2 vdda vddd vss v1p v1n v2p v2n vrefp vrefn vcmi ibias2
 + phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b up down reset int2
 
-* quantizer: hi at v2 > +FS/4, lo at v2 > -FS/4
+* quantizer: vthp - vthn = FS/4 sets the thresholds of hi and lo; in the loop they lie beyond it (doc/design.md)
 xcmphi vdda vss v2p v2n vthp vthn latch hi hi_b comparator
 xcmplo vdda vss v2p v2n vthn vthp latch lo lo_b comparator
 

@@ -216,3 +216,9 @@ The first whole circuit was reviewed from its netlists and waveforms, on the sch
      - doc/design.md gives the current over the bias cell's range, and runs/ci.txt prints the
        pending list of the run that it records.
      - The CI record of a fresh clone.
+   * - 25
+     - The documents gave the quantizer ±FS/4 thresholds, but in the loop the comparators' kickback
+       on v2 moves the decisions beyond them.
+     - minor
+     - doc/design.md and doc/blocks.md say so.
+     - No run measures the loop's thresholds yet.

@@ -49,7 +49,7 @@ wrappers join outp to senp and outn to senn, and the loop benches break the loop
 | phi1d, phi2d and their _b | clkgen | the same phases 0.3 ns later at both edges, for the input plates |
 | latch | clkgen | comparator clock, high while the comparators decide and hold (from the fall of φ2 to its next rise) |
 | q, q_b | comparator | decision, q high when inp − inn > refp − refn, held in a NAND latch while latch is low |
-| hi, lo | comparators | hi = v2 > +FS/4 (thresholds vthp, vthn), lo = v2 > −FS/4 (thresholds swapped) |
+| hi, lo | comparators | hi = v2 > vthp − vthn, lo = v2 > −(vthp − vthn) (threshold pins swapped). vthp − vthn = FS/4 sets that threshold; in the loop the comparators' kickback on v2 moves the decisions beyond ±FS/4 (doc/design.md, "Quantizer and logic") |
 | up, mid, down | ctrl | one-hot DAC select: up = hi·lo, down = ¬hi·¬lo, mid otherwise and during reset. The networks use up and down, and the middle level is the state with both low |
 | reset | ctrl | integrators held in reset, high from rst_n low until two clk edges after rst_n rises |
 | dout1, dout0 | ctrl | registered {hi, lo}: +1 = 11, 0 = 01, −1 = 00 |

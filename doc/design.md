@@ -18,7 +18,9 @@ With y ∈ {−1, 0, +1} and FS = vrefp − vrefn = 0.5 V:
 so NTF(z) = ((z−1)² + g1)/(z² + g1) with g1 = ρ·a1·a2 = ρ/2. ρ is the charge that the resonator branch moves
 into the first integrator for a step on v2, over the charge that the DAC branch moves for the same step. The
 design value g1 = 0.01296 (ρ = 0.02592) puts the zero at 2.2 MHz/√3. snotrim/loop.py steps these equations,
-and the tone bench's ideal_sndr_db comes from it.
+and the tone bench's ideal_sndr_db comes from it. These are the design's equations: the transistor loop
+decides further out than ±FS/4 (see "Quantizer and logic"), so snotrim/loop.py and ideal_sndr_db read a
+higher SNDR than the transistors can reach.
 
 ## Levels
 
@@ -27,7 +29,7 @@ and the tone bench's ideal_sndr_db comes from it.
 | vrefp, vrefn | 0.85 V, 0.35 V, from the bench |
 | vcm (OTA outputs) | 0.6 V, set by each OTA's CMFB from vrefp and vrefn |
 | vcmi (OTA inputs, summing nodes) | 0.3·vdda from vcmgen |
-| Thresholds vthp − vthn | ±0.125 V around vcm |
+| Thresholds vthp − vthn | ±0.125 V around vcm, the pin setting; the loop's own thresholds lie beyond it (see "Quantizer and logic") |
 | −6 dBFS tone | 0.25 V differential peak |
 
 ## First integrator (int1_sc)
@@ -199,6 +201,14 @@ by a NAND latch. The two comparators decide at the falling edge of φ2, when v2 
 outputs into a one-hot DAC select (up = hi·lo, down = ¬hi·¬lo, the middle level otherwise, including
 the bubble code), synchronises reset and registers dout on the falling clk edge. It is built from kit
 standard cells for now.
+
+vthp − vthn = FS/4 sets the comparators' threshold for a v2 driven from a stiff source, as in the
+comparator bench, whose v2 comes through 50 Ω. In the loop the decisions lie beyond ±FS/4. As latch rises,
+both input pairs pull v2's common mode down for a few hundred picoseconds, faster than the second
+integrator's OTA can hold it, while vthp and vthn stay put. With the input pairs near weak inversion, that
+common-mode difference between the signal pair and the threshold pair scales the threshold. The tone bench,
+whose threshold pins sit on 100 pF, has the same thresholds as the macro. No run of the project measures
+the loop's thresholds yet.
 
 ## Bias and common mode
 
