@@ -152,8 +152,8 @@ unit tests, the layouts and the OTA's merged extraction, then `signoff run signo
 28 minutes, the tone run leading it and taking 28 minutes of wall time (from its run folder's file times),
 and the fault stages at 78 s and 6 s. Both configurations ended SIGNOFF OPEN. The plan budgets 110 minutes
 and 560 CPU-minutes. The CI run before this one gave the same figures in 100 minutes and 380 CPU-minutes,
-its tone run alone 76 minutes; the order of the runs does not change one run's length, so that machine ran
-slower. Each bench's CPU-minutes are not all recorded yet (signoff/pending, ci-time).
+its tone run alone 76 minutes; why it was slower was not looked into. Each bench's CPU-minutes are not all
+recorded yet (signoff/pending, ci-time).
 
 The project needs these tools, which the machine image provides: ngspice, xschem, Magic, KLayout, the IHP
 SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run` builds nothing. It simulates
